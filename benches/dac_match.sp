@@ -1,4 +1,5 @@
 cacfilteradc main DAC cells steered each way with the outputs held at vcm
+.include $ROOT/spice/dac.spice
 
 * supplies and bias
 vdda vdda 0 {vdd}

@@ -94,7 +94,7 @@ def dac_deck(code):
     sources = "\n".join(f"v{name} {name} 0 {value}" for name, value in gates.items())
     order = [f"{switch}{side}{cell}" for side in ("n", "p") for switch in ("up", "dn", "pk") for cell in range(3)]
     return f"""noise of the main DAC and its bias at code {code}
-{header()}
+{header()}{inline(os.path.join(ROOT, 'spice', 'dac.spice'))}
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vddd}}
 vssa vssa 0 0

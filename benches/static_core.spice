@@ -4,6 +4,7 @@
 .include $ROOT/spice/rauch.spice
 .include $ROOT/spice/inner.spice
 .include $ROOT/spice/flash.spice
+.include $ROOT/spice/dac.spice
 
 .subckt static_core inp inn s1p s1n v1p v1n y1p y1n s2p s2n v2p v2n y2p y2n ibias vdda vssa vddd
 + g_upn g_dnn g_pkn g_upp g_dnp g_pkp

@@ -2,6 +2,7 @@
 .include $ROOT/spice/rauch.spice
 .include $ROOT/spice/inner.spice
 .include $ROOT/spice/flash.spice
+.include $ROOT/spice/dac.spice
 .include $ROOT/build/encoder/encoder.spice
 
 .subckt cacfilteradc inp inn ibias clk rst_n
