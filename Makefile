@@ -50,7 +50,7 @@ clean:
 REVIEW := build/review
 CONFIG := signoff/cacfilteradc.toml
 ALL_CORNERS := tt_1v20_25c,ss_1v08_125c,ss_1v08_m40c,ff_1v32_m40c
-REVIEW_RUNS := step codes ota_swing flash_corners flash_cm flash_tt flash_stiff tone_cpu tone_rs10k f0
+REVIEW_RUNS := step codes ota_swing flash_corners flash_cm flash_tt flash_stiff tone_cpu tone_rs10k f0 crossed
 
 .PHONY: review $(REVIEW_RUNS:%=review-%)
 review: $(REVIEW_RUNS:%=review-%)
@@ -99,3 +99,8 @@ review-tone_rs10k: all
 review-f0: all
 	@mkdir -p $(REVIEW)
 	signoff sim $(CONFIG) f0 --corner tt_1v20_25c --at tone_hz=1.4meg,3meg --at source_r=500,1k,2k --out $(REVIEW)/f0 > $(REVIEW)/f0.log 2>&1
+
+# each block's shortest bench at the crossed corners of review/crossed.toml
+review-crossed: all
+	@mkdir -p $(REVIEW)
+	signoff sim review/crossed.toml ota_loop startup dac_match flash noise --out $(REVIEW)/crossed > $(REVIEW)/crossed.log 2>&1

@@ -177,6 +177,44 @@ def fit_f0_q(freqs, response, max_delay=2 * PERIOD, delay=None):
     return w0 / (2 * math.pi), 1 / (w0 * inv_w0q), tau
 
 
+def fit_shared_f0(points, max_delay=4 * PERIOD):
+    """Passband gain, f0, delay and one Q per source through points (rs, freq, response).
+
+    The gain, f0 and delay are the loop's own and shared by every source, while Q
+    moves with the source. For a trial delay, 1/(H e^(jw tau)) = (1 - w^2/w0^2
+    + jw/(w0 Q)) / gain is linear in 1/gain, 1/(gain w0^2) and one 1/(gain w0 Q)
+    a source, so two frequencies a source are enough.
+    """
+    sources = sorted({rs for rs, _, _ in points})
+    counts = [len({freq for rs, freq, _ in points if rs == source}) for source in sources]
+    if min(counts) < 2 or any(response == 0 for _, _, response in points):
+        raise ValueError("need non-zero responses at two or more frequencies a source")
+    w = np.array([2 * math.pi * freq for _, freq, _ in points])
+    # columns scaled to 1 MHz, or lstsq drops the gain column as rank-deficient
+    scale = 2 * math.pi * 1e6
+    response = np.array([complex(value) for _, _, value in points])
+    column = np.array([sources.index(rs) for rs, _, _ in points])
+    rows = len(points)
+    design = np.zeros((2 * rows, 2 + len(sources)))
+    design[:rows, 0] = 1
+    design[:rows, 1] = -(w / scale) ** 2
+    design[rows + np.arange(rows), 2 + column] = w / scale
+    best = None
+    for tau in np.linspace(0, max_delay, 801):
+        inverse = 1 / (response * np.exp(1j * w * tau))
+        rhs = np.concatenate([inverse.real, inverse.imag])
+        solution, *_ = np.linalg.lstsq(design, rhs, rcond=None)
+        residual = np.sum((design @ solution - rhs) ** 2)
+        if np.all(solution > 0) and (best is None or residual < best[0]):
+            best = (residual, solution, tau)
+    if best is None:
+        raise ValueError("responses do not fit a second-order low-pass")
+    _, (inv_gain, inv_w02, *inv_w0q), tau = best
+    w0 = scale * math.sqrt(inv_gain / inv_w02)
+    q = {rs: inv_gain * scale / (w0 * value) for rs, value in zip(sources, inv_w0q)}
+    return 1 / inv_gain, w0 / (2 * math.pi), tau, q
+
+
 def report(loop=Loop(), sources=(500.0, 1e3, 2e3, 10e3)):
     """f0, Q and the 3 MHz attenuation over rppd and MIM spread and source resistance."""
     freqs = np.array([100e3, 300e3, 600e3, 800e3, 1e6, 1.2e6, 1.4e6, 1.7e6, 2e6, 2.5e6, 3e6])

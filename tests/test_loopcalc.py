@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from loopcalc import Loop, continuous_f0_q, expm, fit_f0_q, simulate, stf
+from loopcalc import Loop, continuous_f0_q, expm, fit_f0_q, fit_shared_f0, simulate, stf
 
 
 def test_expm_of_diagonal_and_jordan_blocks():
@@ -59,3 +59,32 @@ def test_rppd_spread_moves_resistors_and_step():
     assert loop.step == pytest.approx(0.132)
     assert loop.c2 == pytest.approx(9.9e-12)
     assert loop.rs == pytest.approx(1e3)
+
+
+def biquad(freq, gain, f0, q, tau):
+    s = 2j * math.pi * freq
+    w0 = 2 * math.pi * f0
+    return gain * np.exp(-s * tau) / (1 + s / (w0 * q) + (s / w0) ** 2)
+
+
+def test_shared_fit_recovers_f0_and_one_q_a_source():
+    q_of = {500.0: 0.33, 1e3: 0.64, 2e3: 1.1}
+    points = [(rs, freq, biquad(freq, 0.96, 1.53e6, q, 40e-9)) for rs, q in q_of.items() for freq in (1.4e6, 3e6)]
+    gain, f0, tau, q = fit_shared_f0(points)
+    assert gain == pytest.approx(0.96, rel=1e-3)
+    assert f0 == pytest.approx(1.53e6, rel=2e-3)
+    assert tau == pytest.approx(40e-9, abs=0.2e-9)
+    for rs in q_of:
+        assert q[rs] == pytest.approx(q_of[rs], rel=5e-3)
+
+
+def test_shared_fit_keeps_each_q_with_its_source():
+    points = [(rs, freq, biquad(freq, 1.0, 1.4e6, q, 30e-9)) for rs, q in ((2e3, 1.2), (500.0, 0.3)) for freq in (1.4e6, 3e6)]
+    _, _, _, q = fit_shared_f0(points[2:] + points[:2])
+    assert q[500.0] == pytest.approx(0.3, rel=5e-3)
+    assert q[2e3] == pytest.approx(1.2, rel=5e-3)
+
+
+def test_shared_fit_needs_two_frequencies_a_source():
+    with pytest.raises(ValueError):
+        fit_shared_f0([(1e3, 1.4e6, 0.6j), (500.0, 1.4e6, 0.3j), (2e3, 3e6, 0.1)])
