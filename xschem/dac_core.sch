@@ -41,7 +41,7 @@ T {nmos switch 8u/0.4u in 1u fingers} 0 640 0 0 0.2 0.2 {}
 T {sink unit: 4 fingers of 10u, l 4u, 640 um2 per sink} 0 990 0 0 0.2 0.2 {}
 T {rppd 1.25u x 202u, 0.28 V at 6.7 uA} 0 1015 0 0 0.2 0.2 {}
 T {reference, 10 uA in three half units} 0 1220 0 0 0.3 0.3 {}
-T {half unit: 2 fingers and twice the rppd length} 0 1250 0 0 0.2 0.2 {}
+T {half unit: 2 fingers over two unit bars in series} 0 1250 0 0 0.2 0.2 {}
 T {replica switches: one finger of the cell switch, 1/8 of its current} 1200 1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RP00 w=1.6e-6 l=166e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdda}
@@ -373,39 +373,54 @@ C {lab_pin.sym} 100 1270 0 0 {name=l217 lab=ib}
 C {lab_pin.sym} 60 1300 0 0 {name=l218 lab=ib}
 C {lab_pin.sym} 100 1330 0 0 {name=l219 lab=ref0_s}
 C {lab_pin.sym} 100 1300 0 0 {name=l220 lab=vssa}
-C {sg13g2_pr/rppd.sym} 0 1430 0 0 {name=RREF0 w=1.25e-6 l=404e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1400 0 0 {name=l221 lab=ref0_s}
-C {lab_pin.sym} 0 1460 0 0 {name=l222 lab=vssa}
+C {sg13g2_pr/rppd.sym} 0 1430 0 0 {name=RREF0A w=1.25e-6 l=202e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1400 0 0 {name=l601 lab=ref0_s}
+C {lab_pin.sym} 0 1460 0 0 {name=l602 lab=ref0_m}
+C {sg13g2_pr/rppd.sym} 100 1430 0 0 {name=RREF0B w=1.25e-6 l=202e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 1400 0 0 {name=l603 lab=ref0_m}
+C {lab_pin.sym} 100 1460 0 0 {name=l604 lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 1300 0 0 {name=MREF1 l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8p ad=3.8p ps=41.36u pd=20.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 360 1270 0 0 {name=l223 lab=ib}
 C {lab_pin.sym} 320 1300 0 0 {name=l224 lab=ib}
 C {lab_pin.sym} 360 1330 0 0 {name=l225 lab=ref1_s}
 C {lab_pin.sym} 360 1300 0 0 {name=l226 lab=vssa}
-C {sg13g2_pr/rppd.sym} 260 1430 0 0 {name=RREF1 w=1.25e-6 l=404e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 260 1400 0 0 {name=l227 lab=ref1_s}
-C {lab_pin.sym} 260 1460 0 0 {name=l228 lab=vssa}
+C {sg13g2_pr/rppd.sym} 260 1430 0 0 {name=RREF1A w=1.25e-6 l=202e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 1400 0 0 {name=l605 lab=ref1_s}
+C {lab_pin.sym} 260 1460 0 0 {name=l606 lab=ref1_m}
+C {sg13g2_pr/rppd.sym} 360 1430 0 0 {name=RREF1B w=1.25e-6 l=202e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 1400 0 0 {name=l607 lab=ref1_m}
+C {lab_pin.sym} 360 1460 0 0 {name=l608 lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1300 0 0 {name=MREF2 l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8p ad=3.8p ps=41.36u pd=20.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 1270 0 0 {name=l229 lab=ib}
 C {lab_pin.sym} 580 1300 0 0 {name=l230 lab=ib}
 C {lab_pin.sym} 620 1330 0 0 {name=l231 lab=ref2_s}
 C {lab_pin.sym} 620 1300 0 0 {name=l232 lab=vssa}
-C {sg13g2_pr/rppd.sym} 520 1430 0 0 {name=RREF2 w=1.25e-6 l=404e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 1400 0 0 {name=l233 lab=ref2_s}
-C {lab_pin.sym} 520 1460 0 0 {name=l234 lab=vssa}
+C {sg13g2_pr/rppd.sym} 520 1430 0 0 {name=RREF2A w=1.25e-6 l=202e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 1400 0 0 {name=l609 lab=ref2_s}
+C {lab_pin.sym} 520 1460 0 0 {name=l610 lab=ref2_m}
+C {sg13g2_pr/rppd.sym} 620 1430 0 0 {name=RREF2B w=1.25e-6 l=202e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 1400 0 0 {name=l611 lab=ref2_m}
+C {lab_pin.sym} 620 1460 0 0 {name=l612 lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 1300 0 0 {name=MSINKP l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8p ad=3.8p ps=41.36u pd=20.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 880 1270 0 0 {name=l235 lab=loop_p}
 C {lab_pin.sym} 840 1300 0 0 {name=l236 lab=ib}
 C {lab_pin.sym} 880 1330 0 0 {name=l237 lab=sinkp_s}
 C {lab_pin.sym} 880 1300 0 0 {name=l238 lab=vssa}
-C {sg13g2_pr/rppd.sym} 780 1430 0 0 {name=RSINKP w=1.25e-6 l=404e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 780 1400 0 0 {name=l239 lab=sinkp_s}
-C {lab_pin.sym} 780 1460 0 0 {name=l240 lab=vssa}
-C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=RREPP w=1.6e-6 l=332e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 1170 0 0 {name=l241 lab=vdda}
-C {lab_pin.sym} 1200 1230 0 0 {name=l242 lab=repp_s}
+C {sg13g2_pr/rppd.sym} 780 1430 0 0 {name=RSINKPA w=1.25e-6 l=202e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 1400 0 0 {name=l613 lab=sinkp_s}
+C {lab_pin.sym} 780 1460 0 0 {name=l614 lab=sinkp_m}
+C {sg13g2_pr/rppd.sym} 880 1430 0 0 {name=RSINKPB w=1.25e-6 l=202e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 880 1400 0 0 {name=l615 lab=sinkp_m}
+C {lab_pin.sym} 880 1460 0 0 {name=l616 lab=vssa}
+C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=RREPPB w=1.6e-6 l=166e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1170 0 0 {name=l621 lab=vdda}
+C {lab_pin.sym} 1200 1230 0 0 {name=l622 lab=repp_m}
+C {sg13g2_pr/rppd.sym} 1100 1200 0 0 {name=RREPPA w=1.6e-6 l=166e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 1170 0 0 {name=l623 lab=repp_m}
+C {lab_pin.sym} 1100 1230 0 0 {name=l624 lab=repp_s}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1330 0 0 {name=MREPP l=4u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8p ad=3.8p ps=41.36u pd=20.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1300 1360 0 0 {name=l243 lab=rep_p}
@@ -418,9 +433,12 @@ C {lab_pin.sym} 1520 1330 0 0 {name=l247 lab=loop_p}
 C {lab_pin.sym} 1480 1300 0 0 {name=l248 lab=vssa}
 C {lab_pin.sym} 1520 1270 0 0 {name=l249 lab=rep_p}
 C {lab_pin.sym} 1520 1300 0 0 {name=l250 lab=vdda}
-C {sg13g2_pr/rppd.sym} 1800 1200 0 0 {name=RREPPN w=1.6e-6 l=332e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 1170 0 0 {name=l251 lab=vdda}
-C {lab_pin.sym} 1800 1230 0 0 {name=l252 lab=reppn_s}
+C {sg13g2_pr/rppd.sym} 1800 1200 0 0 {name=RREPPNB w=1.6e-6 l=166e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 1170 0 0 {name=l625 lab=vdda}
+C {lab_pin.sym} 1800 1230 0 0 {name=l626 lab=reppn_m}
+C {sg13g2_pr/rppd.sym} 1700 1200 0 0 {name=RREPPNA w=1.6e-6 l=166e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 1170 0 0 {name=l627 lab=reppn_m}
+C {lab_pin.sym} 1700 1230 0 0 {name=l628 lab=reppn_s}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 1330 0 0 {name=MREPPN l=4u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8p ad=3.8p ps=41.36u pd=20.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1900 1360 0 0 {name=l253 lab=rep_pn}
@@ -445,18 +463,9 @@ C {lab_pin.sym} 1900 1570 0 0 {name=l265 lab=rep_n}
 C {lab_pin.sym} 1860 1600 0 0 {name=l266 lab=vbn}
 C {lab_pin.sym} 1900 1630 0 0 {name=l267 lab=repn_s}
 C {lab_pin.sym} 1900 1600 0 0 {name=l268 lab=vssa}
-C {sg13g2_pr/rppd.sym} 1800 1730 0 0 {name=RREPN w=1.25e-6 l=404e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 1700 0 0 {name=l269 lab=repn_s}
-C {lab_pin.sym} 1800 1760 0 0 {name=l270 lab=vssa}
-C {capa.sym} 2800 2000 0 0 {name=Cwvbp m=1 value=200f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2800 1970 0 0 {name=l519 lab=vbp}
-C {lab_pin.sym} 2800 2030 0 0 {name=l520 lab=vssa}
-C {capa.sym} 2800 2200 0 0 {name=Cwvbn m=1 value=200f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2800 2170 0 0 {name=l521 lab=vbn}
-C {lab_pin.sym} 2800 2230 0 0 {name=l522 lab=vssa}
-C {capa.sym} 2800 2400 0 0 {name=Cwoutp m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2800 2370 0 0 {name=l523 lab=outp}
-C {lab_pin.sym} 2800 2430 0 0 {name=l524 lab=vssa}
-C {capa.sym} 2800 2600 0 0 {name=Cwoutn m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2800 2570 0 0 {name=l525 lab=outn}
-C {lab_pin.sym} 2800 2630 0 0 {name=l526 lab=vssa}
+C {sg13g2_pr/rppd.sym} 1800 1730 0 0 {name=RREPNA w=1.25e-6 l=202e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 1700 0 0 {name=l617 lab=repn_s}
+C {lab_pin.sym} 1800 1760 0 0 {name=l618 lab=repn_m}
+C {sg13g2_pr/rppd.sym} 1900 1730 0 0 {name=RREPNB w=1.25e-6 l=202e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 1700 0 0 {name=l619 lab=repn_m}
+C {lab_pin.sym} 1900 1760 0 0 {name=l620 lab=vssa}
