@@ -9,8 +9,8 @@ STDCELL_TYP := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.l
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist encoder
-all: netlist encoder
+.PHONY: all netlist encoder layout layout-png
+all: netlist encoder layout
 
 netlist: $(NETLISTS)
 
@@ -29,6 +29,17 @@ build/encoder/encoder.json: rtl/encoder.sv flow/encoder_synth.tcl
 
 build/encoder/encoder.spice: build/encoder/encoder.json python/spice_netlist.py
 	$(PYTHON) python/spice_netlist.py $< $(STDCELL_SPICE) --top encoder --output $@
+
+# the DAC core, drawn by script from the kit's PCells, which KLayout generates on one thread
+KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
+layout: build/layout/dac_core.gds
+
+build/layout/dac_core.gds: layout/dac_core.py
+	@mkdir -p build/layout
+	$(KLAYOUT) -r $< >build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+
+layout-png: build/layout/dac_core.gds layout/plot_layout.py
+	$(KLAYOUT) -r layout/plot_layout.py
 
 .PHONY: test pytest signoff sim clean
 test: all

@@ -1,5 +1,8 @@
 cacfilteradc main DAC cells steered each way with the outputs held at vcm
 .include $ROOT/spice/dac.spice
+* the gate-line loops and the bias block stay schematic where the core is judged alone
+.include $ROOT/build/xschem/dac_bias.spice
+.include $ROOT/build/xschem/bias.spice
 
 * supplies and bias
 vdda vdda 0 {vdd}
