@@ -50,14 +50,14 @@ SOURCE = {"name": "dac_core_source", "mos": "pmos", "supply": "vdda", "right": 2
           "inner": ["D", "C", "B", "A", "d", "d", "d", "A", "B", "C", "D"],
           "pairs": ["MREPPN", "MREPP"], "spine": ["rep_p", "rep_pn"],
           "gate": "vbp", "buses": BUSES + ["vbp", "shield4"],
-          "controls": ["up", "pk", "dn"], "replicas": [("rep_p", "loop_p"), ("rep_pn", "loop_n")]}
+          "controls": ["up", "pk", "dn"], "replicas": [("rep_p", "loop_p"), ("rep_pn", "loop_n")], "through": []}
 SINK = {"name": "dac_core_sink", "mos": "nmos", "supply": "vssa", "right": 207.5,
         "bar": (1.25, 202), "switch": (8, 0.4, 8), "replica_switch": (1, 0.4, 1),
         "outer": ["D", "A", "B", "C", "MREF2", "MREPN", "d", "C", "B", "A", "D"],
         "inner": ["D", "C", "B", "A", "MREF0", "MSINKP", "MREF1", "A", "B", "C", "D"],
         "pairs": ["MREF2", "MREF1", "MREF0", "MREPN", "MSINKP"], "spine": ["rep_n", "loop_p"],
         "gate": "vbn", "buses": BUSES + ["vbn", "shield4", "ib"],
-        "controls": ["dn", "pk", "up"], "replicas": [(None, "loop_p"), ("rep_n", "loop_n")]}
+        "controls": ["dn", "pk", "up"], "replicas": [("rep_n", "loop_n")], "through": ["loop_p"]}
 DRAIN = {"MREPP": "rep_p", "MREPPN": "rep_pn", "MREPN": "rep_n", "MSINKP": "loop_p", "MREF0": "ib", "MREF1": "ib",
          "MREF2": "ib"}
 
@@ -261,10 +261,9 @@ def half(spec):
     # replica switches at the right end, each between its spine lines, gates on the other supply
     size = spec["replica_switch"]
     other = (SINK if spec is SOURCE else SOURCE)["right"]
+    for name in spec["through"]:
+        stub(cell, SPINE[name], lines[name], 0.0, 4, 3)
     for source, drain in spec["replicas"]:
-        if source is None:
-            stub(cell, SPINE[drain], lines[drain], 0.0, 4, 3)
-            continue
         device = Device(cell, spec["mos"], size, SPINE[source] + 0.6, SWITCH)
         top, middle = SWITCH + size[0] / size[2] + 0.58, SWITCH + size[0] / size[2] / 2
         box(cell, "m1", SPINE[source] - 0.2, top - 0.2, device.x + 0.5, top + 0.2)
