@@ -101,6 +101,186 @@ make-before-break margin at ff_1v32_m40c.
 The loop amplifiers' offset was about 7 mV at L = 4 um. L = 8 um brings it to
 4 to 9 mV, under 0.05 % of cell current.
 
+DAC core layout
+---------------
+
+The DAC core (dac_core) is drawn by one KLayout script from the PDK's PCells
+(``make layout``) and signed off on its own in signoff/dac.toml, where it is
+clean in the PDK's KLayout DRC deck, matches its schematic in LVS and runs the
+dac_match row on its capacitance-only extraction. In signoff/cacfilteradc.toml
+it has its layout key, so the tone, dac_match and noise benches simulate the
+extracted core, while the loop amplifiers and the bias block stay schematic.
+
+The core is 223.8 by 160.8 um (35,987 um2). The PMOS source half lies above
+three output straps and the NMOS sink half below them, drawn as the same
+pattern mirrored about the straps. Outward from the straps, each half holds a
+band of control lines, the switch row with its own supply tie, the inner unit
+row, a channel with both rows' gate strips and a supply tie, the outer unit
+row and the stack of rppd bars. ``make layout-png`` draws the picture below.
+
+.. image:: dac_core_layout.png
+   :width: 100%
+
+Unit rows. Every row has a full-size dummy (D) at each end, the cells' units
+in a common-centroid order, and a centre group of three half-size positions
+for the reference and replica units or half-size dummies (d). The inner row
+mirrors the outer row's cell order, so each cell has two units in each row at
+mirrored positions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50
+
+   * - row
+     - order, left to right
+   * - source, outer
+     - D A B C | MREPP d MREPPN | C B A D
+   * - source, inner
+     - D C B A | d d d | A B C D
+   * - sink, inner
+     - D C B A | MREF0 MSINKP MREF1 | A B C D
+   * - sink, outer
+     - D A B C | MREF2 MREPN d | C B A D
+
+Resistor stacks. The rppd bars run horizontally, all in one direction, with a
+dummy bar at each end of the stack: D, A B C A B C, the half units' pairs,
+C B A C B A, D, counted outward from the rows. A half unit's resistor is two
+unit bars in series, placed as a nested pair about the centre of the stack
+(MREPP innermost and MREPPN outside it; MSINKP innermost, then MREPN, MREF0,
+MREF1 and MREF2), so every cell and every pair has its centroid on the
+stack's centre. The schematic was changed to match: each 404 um and 332 um
+bar is two 202 um or 166 um bars in series, which also makes a half unit's
+resistor exactly two unit resistors, heads included.
+
+Wiring. Each unit's source has its own metal4 track over the rows, which
+reaches its bar through a metal3 riser in the channel left of the rows. The
+drains of a cell land on that cell's bus, and each cell bus, vbp and vbn runs
+on metal4 between supply shields. The three switch groups sit under the
+inner row's columns 2, 5 and 8 (cells A, B and C), each fed by one drop from
+its bus. The source switches are ordered up, park, down and the sink switches
+down, park, up, so a switch of one half and the switch of the same cell
+across the straps share one metal3 column and meet their strap at one via:
+outn is reached by the source's up and the sink's down switches, outp by the
+other two, and vpark by both park switches, through the same stubs for every
+cell. The straps are 2 um wide on metal4, outn at +3 um, vpark at 0 and outp
+at -3 um. The control lines end at the left edge as pins, with a line on the
+other supply between them and the straps. The replica drains and loop_p and
+loop_n run on a metal3 spine at the right end, next to the replica switches.
+All dummies are tied to their supply on metal1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 40
+
+   * - ports
+     - pin
+   * - outp, outn, vpark
+     - metal4 straps, left edge
+   * - upp0 to pkn2 (18 controls), vbp, vbn, ib
+     - metal4 lines, left edge
+   * - vdda, vssa
+     - metal3 straps, right edge
+   * - loop_p, loop_n
+     - metal3 spine, right end, between the straps
+
+Checks on the drawn core (``signoff run signoff/dac.toml``, 2026-12-20):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40
+
+   * - check
+     - result
+   * - DRC, PDK KLayout deck with the extra rules
+     - no violation
+   * - LVS against the schematic
+     - 90 devices and 28 ports match
+   * - capacitance-only extraction
+     - 3754 fF of wiring; vbp 290 fF and vbn 282 fF to their supplies,
+       cell buses under 1 fF to each other
+   * - dac_match, ten seeds at tt_1v20_25c, extracted
+     - worst cell 0.0942 % (sample 3), limit 0.15 %
+
+The same ten seeds on the schematic give 0.0749 % (sample 7, ``signoff sim
+signoff/cacfilteradc.toml dac_match --schematic``). The extracted netlist
+numbers its devices differently, so each seed draws another mismatch; without
+mismatch both give 27.744 uA per cell and an imbalance of 0.0314 %. The
+noise bench on the extracted core (``signoff sim signoff/cacfilteradc.toml
+noise``, four corners) gives the same zero-code figures as the schematic to
+five digits, 3.7292, 4.7893, 3.2804 and 3.0312 nA at tt_1v20_25c,
+ss_1v08_125c, ss_1v08_m40c and ff_1v32_m40c, and with three cells steered
+14.024 nA against 13.991 nA at tt_1v20_25c.
+
+The whole loop converting the tone at tt_1v20_25c was run four ways
+(``signoff sim signoff/cacfilteradc.toml tone``, 2026-12-20). "Lead settings"
+is a copy of the tone deck with gear integration, KLU and a 0.5 ns maximum
+step (kit notes); the committed deck uses damped trapezoidal integration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 36 12
+
+   * - core
+     - deck
+     - result
+     - CPU
+   * - extracted
+     - lead settings
+     - gain error -0.3504 dB, 1.2652 mW
+     - 3492 s
+   * - schematic
+     - committed
+     - gain error -0.3518 dB, 1.2662 mW
+     - 2124 s
+   * - extracted
+     - committed
+     - "timestep too small" at 5.329 us (node clk_b), 1 ns after a rising
+       edge of the clock source
+     - 1347 s
+   * - schematic
+     - lead settings
+     - "timestep too small" at 7.362 us (node inn), 2.8 ns after a rising
+       edge of the clock source
+     - 1898 s
+
+The two runs that went through used different integration, and the extracted
+core's gain error lies 0.0014 dB above the schematic's. Both stops land 1 to
+3 ns after a rising edge of the clock source, as the whole loop's known stop
+does (the design review, R3-1), whose cause is not found and which moves with
+any change of the netlist. With the layout key in place, the committed tone
+deck therefore gives no tt_1v20_25c figure until that stop is settled.
+
+The extracted core costs CPU time because Magic extracts every finger as a
+transistor of its own: 299 transistors against the schematic's 52, of which
+42 are fingers of dummies. The first 1.5 us of the same tone took 449 s of
+CPU with the extracted core, 449 s with its wiring capacitors removed and
+344 s with the schematic core (one ngspice thread, by hand on copies of the
+decks, 2026-12-20). The tone's 30 min budget and its 60 min limit are therefore at risk
+with the extracted core at every corner.
+
+Failures met while the core was drawn:
+
+- The first DRC run found pSD.b (120) and EXTB.b (80) between the rppd bars,
+  which stood 0.4 um apart, so that their pSD and EXTBlock came 0.04 um apart,
+  neither merged nor spaced. The bars are now 0.34 um apart, and their pSD,
+  SalBlock and EXTBlock merge.
+- The same run found Cnt.d (9) on the NMOS switch gate strips: the contact row
+  started at one end of the strip and its last contact came 0.05 um from the
+  end of the poly. Contact rows are now centred on the strip.
+- Metal2 to metal4 and their vias were off the 5 nm grid (124 to 728
+  markers), because stubs were placed at fractions of a device width. Stub
+  positions are rounded to 10 nm.
+- M3.b and V3.b (3 each) at the straps: the source and sink switches, of
+  different widths, were centred in the same pitch, so the drain stubs of a
+  cell's source up switch and sink down switch landed 0.4 um apart on the
+  same strap. Both halves now start their switches at one offset, and the two
+  stubs share a column.
+- The first extraction showed 23 fF between neighbouring cell buses (cell B
+  coupled to both others) and 10 fF from a replica track to cell A's bus.
+  Supply shields now separate every bus, which leaves under 1 fF between
+  cell buses. Each cell bus keeps 13.5 to 14.0 fF to vbp, which the shields
+  did not change and which is alike for the three cells.
+
 Flash
 -----
 
