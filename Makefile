@@ -9,8 +9,8 @@ STDCELL_TYP := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.l
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist encoder layout layout-png
-all: netlist encoder layout
+.PHONY: all netlist encoder layout layout-png extracted
+all: netlist encoder layout extracted
 
 netlist: $(NETLISTS)
 
@@ -38,13 +38,26 @@ build/layout/dac_core.gds: layout/dac_core.py
 	@mkdir -p build/layout
 	$(KLAYOUT) -r $< >build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
 
+# Magic's extraction of the core with its fingers merged back into schematic devices,
+# which the whole-loop benches simulate a third faster
+extracted: build/extracted/dac_core.merged.spice
+
+build/extracted/dac_core.spice: build/layout/dac_core.gds build/xschem/dac_core.spice
+	signoff extract signoff/dac.toml dac_core >build/extract.log 2>&1 || { cat build/extract.log; exit 1; }
+
+build/extracted/dac_core.merged.spice: build/extracted/dac_core.spice python/merge_fingers.py
+	$(PYTHON) python/merge_fingers.py $< --output $@
+
 layout-png: build/layout/dac_core.gds layout/plot_layout.py
 	$(KLAYOUT) -r layout/plot_layout.py
 
 .PHONY: test pytest signoff sim clean
 test: all
 	$(PYTHON) -m pytest -q
-	@status=0; signoff run signoff/cacfilteradc.toml || status=$$?; \
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 pytest:
