@@ -39,7 +39,7 @@ build/layout/dac_core.gds: layout/dac_core.py
 	$(KLAYOUT) -r $< >build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
 
 # Magic's extraction of the core with its fingers merged back into schematic devices,
-# which the whole-loop benches simulate a third faster
+# which the whole-loop benches simulate as fast as the schematic
 extracted: build/extracted/dac_core.merged.spice
 
 build/extracted/dac_core.spice: build/layout/dac_core.gds build/xschem/dac_core.spice

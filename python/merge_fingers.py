@@ -1,7 +1,7 @@
 """Merge the parallel fingers of an extracted netlist back into one transistor each.
 
 Magic writes every finger as its own transistor, which makes the whole-loop
-transient slower by a third. Fingers that share gate, bulk, model, length and
+transient about a quarter slower. Fingers that share gate, bulk, model, length and
 the same pair of drain and source nets are one schematic device: they become one
 instance with the summed width, junction areas and perimeters and ng set to
 their count, so they also share one mismatch draw, as the schematic's device
