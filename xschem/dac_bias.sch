@@ -12,21 +12,20 @@ C {iopin.sym} -800 -1050 0 0 {name=p6 lab=vbn}
 C {iopin.sym} -800 -1020 0 0 {name=p7 lab=loop_p}
 C {iopin.sym} -800 -990 0 0 {name=p8 lab=loop_n}
 T {250k with the cap puts a zero under each loop crossover} 2400 1150 0 0 0.2 0.2 {}
-T {the sink cap returns to vpark so that the parked cells move both nmos amplifier inputs together} 2400 1180 0 0 0.2 0.2 {}
+T {caps return to vpark so that the parked cells move both amplifier inputs together} 2400 1180 0 0 0.2 0.2 {}
 T {6 pF keeps 45 deg on the source loop with the cells parked} 2400 1210 0 0 0.2 0.2 {}
 T {pmos line amplifier} 0 1920 0 0 0.3 0.3 {}
 T {l 8u for gain, output reaches 0.3 V} 0 1950 0 0 0.2 0.2 {}
-T {holds loop_p at ib, so that the replica sink sees the V_DS of the reference diodes} 0 1980 0 0 0.2 0.2 {}
 T {nmos line amplifier} 1400 1920 0 0 0.3 0.3 {}
 T {symmetric so that a high vpark costs gain but never flips the sign} 1400 1950 0 0 0.2 0.2 {}
 T {adaptive tails} 0 2720 0 0 0.3 0.3 {}
 T {quarter copies feed 3/4 of the input imbalance back into the tail, at most four times the tail} 0 2750 0 0 0.2 0.2 {}
 T {start-up} 0 3620 0 0 0.3 0.3 {}
-T {boost goes high while loop_p sits far below ib and pulls the source line down} 0 3650 0 0 0.2 0.2 {}
+T {boost goes high while loop_p sits far below vpark and pulls the source line down} 0 3650 0 0 0.2 0.2 {}
 T {trips near 0.3 to 0.45 V, below the lowest vpark} 100 3990 0 0 0.2 0.2 {}
 T {about 30 uA from ib, enough to pull the source line through 0.6 V within 0.5 us} 300 4320 0 0 0.2 0.2 {}
-T {hold outlasts boost by about 0.3 us} 880 3650 0 0 0.2 0.2 {}
-T {0.6 pF bled by about 1 uA} 1100 3990 0 0 0.2 0.2 {}
+T {hold outlasts boost by 0.8 to 1.5 us, so that both loops settle on the bare resistors before the lead caps are let go} 880 3650 0 0 0.2 0.2 {}
+T {1.8 pF bled by about 1 uA} 1100 3990 0 0 0.2 0.2 {}
 T {both lead caps are shorted during hold, so neither loop winds up} 1660 3650 0 0 0.2 0.2 {}
 T {follower lifts vbn to a threshold below loop_n} 2200 3650 0 0 0.2 0.2 {}
 T {a threshold of vpark over vbp turns the source excess into charge on vbn and clears a high vpark} 2200 4020 0 0 0.2 0.2 {}
@@ -40,7 +39,7 @@ C {lab_pin.sym} 2400 1270 0 0 {name=l271 lab=loop_p}
 C {lab_pin.sym} 2400 1330 0 0 {name=l272 lab=zero_p}
 C {sg13g2_pr/cap_cmim.sym} 2400 1430 0 0 {name=CZP model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 1400 0 0 {name=l273 lab=zero_p}
-C {lab_pin.sym} 2400 1460 0 0 {name=l274 lab=vssa}
+C {lab_pin.sym} 2400 1460 0 0 {name=l274 lab=vpark}
 C {sg13g2_pr/rppd.sym} 2600 1300 0 0 {name=RZN w=0.5e-6 l=481e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2600 1270 0 0 {name=l275 lab=loop_n}
 C {lab_pin.sym} 2600 1330 0 0 {name=l276 lab=zero_n}
@@ -50,7 +49,7 @@ C {lab_pin.sym} 2600 1460 0 0 {name=l278 lab=vpark}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 2200 0 0 {name=MAP1 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 120 2170 0 0 {name=l279 lab=ap_a}
-C {lab_pin.sym} 80 2200 0 0 {name=l280 lab=ib}
+C {lab_pin.sym} 80 2200 0 0 {name=l280 lab=vpark}
 C {lab_pin.sym} 120 2230 0 0 {name=l281 lab=ap_tail}
 C {lab_pin.sym} 120 2200 0 0 {name=l282 lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 2200 0 0 {name=MAP2 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -356,7 +355,7 @@ C {lab_pin.sym} 900 3870 0 0 {name=l481 lab=hold}
 C {lab_pin.sym} 860 3900 0 0 {name=l482 lab=ib}
 C {lab_pin.sym} 900 3930 0 0 {name=l483 lab=vssa}
 C {lab_pin.sym} 900 3900 0 0 {name=l484 lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 1140 3830 0 0 {name=CHOLD model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1140 3830 0 0 {name=CHOLD model=cap_cmim w=35e-6 l=35e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 3800 0 0 {name=l485 lab=hold}
 C {lab_pin.sym} 1140 3860 0 0 {name=l486 lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 3900 0 0 {name=MHOLDINV l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -375,13 +374,13 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1660 3900 0 0 {name=MRESETP1 l=0.5u w=1u ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1680 3870 0 0 {name=l495 lab=zero_p}
 C {lab_pin.sym} 1640 3900 0 0 {name=l496 lab=hold}
-C {lab_pin.sym} 1680 3930 0 0 {name=l497 lab=ib}
+C {lab_pin.sym} 1680 3930 0 0 {name=l497 lab=vpark}
 C {lab_pin.sym} 1680 3900 0 0 {name=l498 lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 3700 0 0 {name=MRESETP2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1680 3730 0 0 {name=l499 lab=zero_p}
 C {lab_pin.sym} 1640 3700 0 0 {name=l500 lab=hold_b}
-C {lab_pin.sym} 1680 3670 0 0 {name=l501 lab=ib}
+C {lab_pin.sym} 1680 3670 0 0 {name=l501 lab=vpark}
 C {lab_pin.sym} 1680 3700 0 0 {name=l502 lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 3900 0 0 {name=MRESETN1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
