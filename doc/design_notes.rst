@@ -72,6 +72,51 @@ and C3 and close a second common-mode loop through the tail. The common-mode
 sense resistors now come out on their own pins (sensep, sensen), tied to the
 outputs a level up, so that a testbench breaks every loop at the outputs.
 
+OTA2 reaches 68.7 MHz in its loop at ss_1v08_125c, against the 75 MHz that the
+architecture budgets for it (the row is 60 MHz). A bias 25 % higher (the bias
+block's MP3 at 20 um) gave 80.9 MHz there with every ota_loop row still met
+(phase margin 65.1 deg or more, common-mode margin 51.1 deg at ff_1v32_m40c),
+but it brings the two OTAs to 1.02 mW at tt_1v20_25c against their 0.96 mW
+budget (0.94 mW now, supply current at the ota_loop operating point), so it was
+not kept. The budget's margin covers the excess delay that a slow inner
+integrator adds to the loop, about 1/(2 pi UGF). In the sampled loop
+calculation with that delay added (``python/loopcalc.py``), an OTA2 at 60 MHz
+instead of 75 MHz moves f0 from 1.427 to 1.437 MHz, Q from 0.659 to 0.657 and
+the 3 MHz attenuation from 13.07 to 12.96 dB, and leaves the 100 kHz gain
+unchanged to 0.001 dB. At 68.7 MHz the figures are 1.431 MHz, 0.658 and
+13.03 dB. The phase margin (71.3 deg) and DC gain (66.0 dB) at that corner keep
+the budget's other two targets, and the whole loop at ss_1v08_125c gives
+@SS125@ dB of gain error (table under Bias).
+
+Both OTAs leave the supply ramp at the upper rail at every corner. Their output
+loads are biased 0.3 to 0.5 us before the fold sources, whose reference has its
+cascode gate on vcm, and vcm lags the ramp by 0.2 to 0.3 V while x and the
+summing nodes charge through Rcm. When the fold sources come on, the outputs
+fall within 0.1 us and pull the summing nodes through C2 and C3 below the input
+pair's turn-on, so each OTA then sits at the lower rail until its start-up
+branch and the summing nodes lift it again, 0.5 to 1 us later. In the upper
+state the tail's V_DS rises to 0.4 to 0.6 V and the tail sinks 25 to 30 % more
+through the drain-induced shift, which is more than the 20 uA range of the
+common-mode injection. At ss_1v08_m40c the input pair turns on only about
+0.1 V below vcm, and the excursion can repeat once or twice, which sets the
+start-up time there (see DAC and drivers). Four changes were tried on copies of
+the startup deck at ss_1v08_m40c and none was kept:
+
+- a start-up branch four times wider ended the lower state at once in one run,
+  and with the longer hold of the gate-line loops gave OTA2 a lasting
+  relaxation near 0.6 MHz;
+- a matching branch for the upper state (tail injection once the feedback pair
+  carries 85 % of its tail) left both OTAs oscillating to the end of the 8 us
+  record. Its first run stopped with "timestep too small" at 0.568 us and ran
+  with a 2 ns maximum step;
+- twice the common-mode tail and injection made the common-mode loop unstable
+  (-23 deg at tt_1v20_25c);
+- a vcm divider ten times stiffer, as an experiment, and 1 pF holding the load
+  reference to vdda left the upper excursion as it was.
+
+The fix needs the load reference to follow the fold reference at power-up, or a
+common-mode path with more range than the tail's drain-induced shift.
+
 DAC and drivers
 ---------------
 
@@ -100,6 +145,74 @@ make-before-break margin at ff_1v32_m40c.
 
 The loop amplifiers' offset was about 7 mV at L = 4 um. L = 8 um brings it to
 4 to 9 mV, under 0.05 % of cell current.
+
+Start-up took 4.86 us at ss_1v08_125c. Released 0.3 us after the boost, the
+lead capacitors still held the charge of the slewing lines and left a tail with
+the time constant RZ CZ (1 to 1.5 us) on both gate lines and, through the parked
+cells' P/N difference, on vcm. The hold capacitor is now 1.8 pF, so that hold
+outlasts the boost by 0.7 to 1.4 us and both loops settle on the bare 250 kOhm
+resistors first.
+
+A boost sink of about 30 uA in place of 4.5 uA was tried as well. With the
+source loop sensing loop_p against ib (see below) it brought the source line
+within 2 % in 2.4 us instead of 5.4 us at ss_1v08_125c. With loop_p on vpark it
+drove vbp about 0.1 V below its final value while vpark was still high, and
+start-up took 5.5 us at tt_1v20_25c and 6.0 us at ss_1v08_m40c, so the boost
+was kept as it was. Start-up (startup, schematic, 2026-12-20):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - before (us)
+     - now (us)
+     - source line (us)
+     - sink line (us)
+   * - tt_1v20_25c
+     - 4.15
+     - 3.48
+     - 2.05
+     - 2.54
+   * - ss_1v08_125c
+     - 4.86
+     - 3.93
+     - 3.07
+     - 3.05
+   * - ss_1v08_m40c
+     - 4.50
+     - 4.38
+     - 3.77
+     - 3.54
+   * - ff_1v32_m40c
+     - 3.63
+     - 3.34
+     - 1.75
+     - 2.82
+
+ss_1v08_m40c is set by the OTAs' common-mode excursion (see OTA), not by the
+lines.
+
+The replica sink (MSINKP) has its drain on loop_p, at vpark, while the reference
+diodes sit at V_GS + V_R (0.52 to 0.62 V), so the source replica carries 0.9 %
+more than a reference unit at tt_1v20_25c and 1.4 % more at ff_1v32_m40c. The
+source-line amplifier was given ib in place of vpark as its reference, which put
+the replica sink at the diodes' V_DS and brought the cell currents within
+-0.8 and +1.1 % of nominal at every corner. The whole-loop operating point then
+failed with KLU at tt_1v20_25c (gmin stepping, source stepping and the transient
+operating point), while Sparse found it. The amplifier is back on vpark. The
+lasting fix is in the DAC core: a replica sink whose drain sits at the
+reference diodes' voltage, or a cascode on it.
+
+I_P - I_N reaches 0.34 to 0.41 % in ten seeds at each corner (dac_match,
+schematic, 2026-12-20), against 0.3 %. Most of it is common to the three cells
+of a seed (sigma 0.15 to 0.18 % for the seed's mean, 0.06 % for a cell about
+that mean), so it comes from the replicas of the sink loop (REPPN and REPN, one
+80 um2 unit each) and not from the cells. A 5 mV offset of the sink-line amplifier moves it
+by 0.036 %. In a copy of the DAC core with four units in each of the two
+replicas and their switches four fingers wide (not committed, it is the drawn
+block's), the worst of ten seeds was 0.19, 0.24, 0.20 and 0.26 % at tt_1v20_25c,
+ss_1v08_125c, ss_1v08_m40c and ff_1v32_m40c. That change adds 10 uA to the sink
+loop.
 
 Flash
 -----
@@ -136,13 +249,37 @@ V_DS differed. Long L and a diode in strong inversion bring it to 4 % or less.
 Bias
 ----
 
-The bias outputs read about 10.3 uA at tt_1v20_25c for 10 uA in, which makes
-the DAC cells 27.55 uA against 26.7 uA and the passband gain about 0.35 dB low.
-The error is the NMOS input mirror's: its diode sits at 0.41 V and its output at
-0.61 V, and the drain-induced shift of the kit's NMOS at L = 4 um moves the
-current by about 2.4 %. L = 16 um was tried and did not help, because the shift
-comes from V_DS and not from channel-length modulation alone; L = 4 um was kept.
-A cascoded input mirror is the fix when the gain budget needs the 0.35 dB.
+The input mirror is self-cascoded. A 15.6 kOhm rppd between the ibias pin and
+the mirror gates sets the gates of two L = 1 um cascodes, so the diode and the
+output see the same V_DS (0.19 to 0.27 V over the corners) whatever pgate does.
+It costs no current. The output cascode keeps 0.19 V of V_DS at ss_1v08_125c,
+and the ibias pin sits at 0.55 to 0.67 V.
+
+The plain mirror read high because its diode sat at 0.41 to 0.49 V and its
+output at pgate (0.44 to 0.77 V), and the drain-induced shift of the kit's NMOS
+at L = 4 um moves the current by several percent over that span. L = 16 um had
+not helped. Mirror ratio (output over diode, operating point of the dac_match
+deck), nominal cell current (``signoff sim signoff/cacfilteradc.toml dac_match
+--samples 0``) and the whole loop's gain error (the tone deck with gear, KLU and
+a 0.5 ns maximum step), all on the schematic of 2026-12-20:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - plain mirror
+     - self-cascoded
+     - cell current before (uA)
+     - now (uA)
+     - gain error before (dB)
+     - now (dB)
+@BIASTABLE@
+
+The nominal cell is 26.67 uA. What remains is the PMOS output mirror (ib_dac at
+0.52 to 0.62 V against pgate, -0.6 to +0.7 %) and the replica sink of the DAC
+core (see DAC and drivers). The OTA bias moves with the mirror, 2.5 % less at
+tt_1v20_25c and 6 % less at ff_1v32_m40c, and every ota_loop row is still met
+(OTA1 phase margin 60.4 deg at ff_1v32_m40c).
 
 Benches
 -------

@@ -23,8 +23,8 @@ T {quarter copies feed 3/4 of the input imbalance back into the tail, at most fo
 T {start-up} 0 3620 0 0 0.3 0.3 {}
 T {boost goes high while loop_p sits far below vpark and pulls the source line down} 0 3650 0 0 0.2 0.2 {}
 T {trips near 0.3 to 0.45 V, below the lowest vpark} 100 3990 0 0 0.2 0.2 {}
-T {about 30 uA from ib, enough to pull the source line through 0.6 V within 0.5 us} 300 4320 0 0 0.2 0.2 {}
-T {hold outlasts boost by 0.8 to 1.5 us, so that both loops settle on the bare resistors before the lead caps are let go} 880 3650 0 0 0.2 0.2 {}
+T {about 4.5 uA from ib} 300 4320 0 0 0.2 0.2 {}
+T {hold outlasts boost by 0.7 to 1.4 us, so that both loops settle on the bare resistors before the lead caps are let go} 880 3650 0 0 0.2 0.2 {}
 T {1.8 pF bled by about 1 uA} 1100 3990 0 0 0.2 0.2 {}
 T {both lead caps are shorted during hold, so neither loop winds up} 1660 3650 0 0 0.2 0.2 {}
 T {follower lifts vbn to a threshold below loop_n} 2200 3650 0 0 0.2 0.2 {}
@@ -316,19 +316,19 @@ C {lab_pin.sym} 120 3730 0 0 {name=l455 lab=boost}
 C {lab_pin.sym} 80 3700 0 0 {name=l456 lab=ap_a}
 C {lab_pin.sym} 120 3670 0 0 {name=l457 lab=vdda}
 C {lab_pin.sym} 120 3700 0 0 {name=l458 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 3900 0 0 {name=MBOOST l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 3900 0 0 {name=MBOOST l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 380 3870 0 0 {name=l459 lab=vbp}
 C {lab_pin.sym} 340 3900 0 0 {name=l460 lab=boost}
 C {lab_pin.sym} 380 3930 0 0 {name=l461 lab=boost_d}
 C {lab_pin.sym} 380 3900 0 0 {name=l462 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 4100 0 0 {name=MBOOSTSRC l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 4100 0 0 {name=MBOOSTSRC l=4u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 380 4070 0 0 {name=l463 lab=boost_d}
 C {lab_pin.sym} 340 4100 0 0 {name=l464 lab=ib}
 C {lab_pin.sym} 380 4130 0 0 {name=l465 lab=boost_s}
 C {lab_pin.sym} 380 4100 0 0 {name=l466 lab=vssa}
-C {sg13g2_pr/rppd.sym} 280 4230 0 0 {name=RBOOSTSRC w=0.5e-6 l=10e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 280 4230 0 0 {name=RBOOSTSRC w=0.5e-6 l=90e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 280 4200 0 0 {name=l467 lab=boost_s}
 C {lab_pin.sym} 280 4260 0 0 {name=l468 lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 3900 0 0 {name=MBOOSTINV l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
