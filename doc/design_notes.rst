@@ -86,10 +86,10 @@ the 3 MHz attenuation from 13.07 to 12.96 dB, and leaves the 100 kHz gain
 unchanged to 0.001 dB. At 68.7 MHz the figures are 1.431 MHz, 0.658 and
 13.03 dB. The phase margin (71.3 deg) and DC gain (66.0 dB) at that corner keep
 the budget's other two targets, and the whole loop at ss_1v08_125c gives
-@SS125@ dB of gain error (table under Bias).
+-0.047 dB of gain error (table under Bias).
 
 Both OTAs leave the supply ramp at the upper rail at every corner. Their output
-loads are biased 0.3 to 0.5 us before the fold sources, whose reference has its
+loads are biased 0.2 to 0.4 us before the fold sources, whose reference has its
 cascode gate on vcm, and vcm lags the ramp by 0.2 to 0.3 V while x and the
 summing nodes charge through Rcm. When the fold sources come on, the outputs
 fall within 0.1 us and pull the summing nodes through C2 and C3 below the input
@@ -97,14 +97,14 @@ pair's turn-on, so each OTA then sits at the lower rail until its start-up
 branch and the summing nodes lift it again, 0.5 to 1 us later. In the upper
 state the tail's V_DS rises to 0.4 to 0.6 V and the tail sinks 25 to 30 % more
 through the drain-induced shift, which is more than the 20 uA range of the
-common-mode injection. At ss_1v08_m40c the input pair turns on only about
-0.1 V below vcm, and the excursion can repeat once or twice, which sets the
+common-mode injection. At ss_1v08_m40c the input pair turns on only 0.1 to
+0.15 V below vcm, and the excursion can repeat once or twice, which sets the
 start-up time there (see DAC and drivers). Four changes were tried on copies of
 the startup deck at ss_1v08_m40c and none was kept:
 
 - a start-up branch four times wider ended the lower state at once in one run,
-  and with the longer hold of the gate-line loops gave OTA2 a lasting
-  relaxation near 0.6 MHz;
+  and with the longer hold of the gate-line loops left OTA2 swinging
+  between the rails to the end of the record;
 - a matching branch for the upper state (tail injection once the feedback pair
   carries 85 % of its tail) left both OTAs oscillating to the end of the 8 us
   record. Its first run stopped with "timestep too small" at 0.568 us and ran
@@ -170,13 +170,13 @@ was kept as it was. Start-up (startup, schematic, 2026-12-20):
      - sink line (us)
    * - tt_1v20_25c
      - 4.15
-     - 3.48
+     - 3.50
      - 2.05
-     - 2.54
+     - 2.55
    * - ss_1v08_125c
      - 4.86
      - 3.93
-     - 3.07
+     - 3.08
      - 3.05
    * - ss_1v08_m40c
      - 4.50
@@ -185,7 +185,7 @@ was kept as it was. Start-up (startup, schematic, 2026-12-20):
      - 3.54
    * - ff_1v32_m40c
      - 3.63
-     - 3.34
+     - 3.35
      - 1.75
      - 2.82
 
@@ -249,7 +249,7 @@ V_DS differed. Long L and a diode in strong inversion bring it to 4 % or less.
 Bias
 ----
 
-The input mirror is self-cascoded. A 15.6 kOhm rppd between the ibias pin and
+The input mirror is self-cascoded. An 18.7 kOhm rppd between the ibias pin and
 the mirror gates sets the gates of two L = 1 um cascodes, so the diode and the
 output see the same V_DS (0.19 to 0.27 V over the corners) whatever pgate does.
 It costs no current. The output cascode keeps 0.19 V of V_DS at ss_1v08_125c,
@@ -273,13 +273,58 @@ a 0.5 ns maximum step), all on the schematic of 2026-12-20:
      - now (uA)
      - gain error before (dB)
      - now (dB)
-@BIASTABLE@
+   * - tt_1v20_25c
+     - 1.029
+     - 1.004
+     - 27.73
+     - 27.09
+     - -0.346
+     - -0.138
+   * - ss_1v08_125c
+     - 0.996
+     - 1.000
+     - 26.65
+     - 26.74
+     - -0.028
+     - -0.047
+   * - ss_1v08_m40c
+     - 0.991
+     - 1.000
+     - 26.18
+     - 26.41
+     - +0.135
+     - +0.063
+   * - ff_1v32_m40c
+     - 1.073
+     - 1.005
+     - 29.18
+     - 27.42
+     - -0.779
+     - -0.243
 
-The nominal cell is 26.67 uA. What remains is the PMOS output mirror (ib_dac at
-0.52 to 0.62 V against pgate, -0.6 to +0.7 %) and the replica sink of the DAC
-core (see DAC and drivers). The OTA bias moves with the mirror, 2.5 % less at
+The nominal cell is 26.67 uA. The tone runs were made before the mirror devices
+grew to 8/8 um (below), whose cell currents differ from the final ones by 0.15 %
+or less, under 0.013 dB. What remains is the PMOS output mirror (ib_dac at 0.52
+to 0.62 V against pgate, -0.6 to +0.7 %) and the replica sink of the DAC core
+(see DAC and drivers). The OTA bias moves with the mirror, 2.5 % less at
 tt_1v20_25c and 6 % less at ff_1v32_m40c, and every ota_loop row is still met
 (OTA1 phase margin 60.4 deg at ff_1v32_m40c).
+
+With the cells steered, the DAC's noise comes from its bias chain, because every
+steered cell copies the same gate lines: 4.42 nA at code 1 and 13.24 nA at code 3
+(noise bench, tt_1v20_25c), three times, not the square root of three. The
+.noise contributions at code 3 put 74 % of the power in the four mirror devices
+of this block (MN1, MN2, MP1 and MP4, 5.6 to 5.7 nA each, 63 to 81 % flicker),
+16 % in the replica chain of the source line (the replica sink's and the source
+replica's rppd and the source replica), and the rest in the sink loop's replicas
+and the reference diodes. The NMOS pair is
+now 8/8 um in place of 4/4 um, with the cascode resistor raised from 15.6 to
+18.7 kOhm so that its V_DS stays the same, and the input-referred noise at
+code 3 falls from 13.75 to 12.28 nA at tt_1v20_25c and from 14.39 to 13.42 nA
+at ss_1v08_125c (the zero-code row is unchanged). PMOS mirror devices of 32/8 um
+as well gave 10.21 nA of DAC noise at code 3, but their gate load on pgate
+slowed the bias line and start-up at ss_1v08_m40c went from 4.38 to 4.60 us, so
+they were not kept. The replica chain's resistors are the DAC core's.
 
 Benches
 -------
