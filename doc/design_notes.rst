@@ -212,7 +212,11 @@ by 0.036 %. In a copy of the DAC core with four units in each of the two
 replicas and their switches four fingers wide (not committed, it is the drawn
 block's), the worst of ten seeds was 0.19, 0.24, 0.20 and 0.26 % at tt_1v20_25c,
 ss_1v08_125c, ss_1v08_m40c and ff_1v32_m40c. That change adds 10 uA to the sink
-loop.
+loop and four times its replica gain. The gate-line loop gains, broken at each
+line with the cells parked (double injection), give 53 to 58 deg for the source
+loop and 50 to 58 deg for the sink loop now. With the four-unit replicas the
+sink loop keeps only 8 to 35 deg, and RZN at 62.5 kOhm with CZN at 16 pF bring
+it back to 57 to 61 deg, so the two changes go together.
 
 Flash
 -----
