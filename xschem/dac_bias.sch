@@ -24,8 +24,8 @@ T {start-up} 0 3620 0 0 0.3 0.3 {}
 T {boost goes high while loop_p sits far below vpark and pulls the source line down} 0 3650 0 0 0.2 0.2 {}
 T {trips near 0.3 to 0.45 V, below the lowest vpark} 100 3990 0 0 0.2 0.2 {}
 T {about 4.5 uA from ib} 300 4320 0 0 0.2 0.2 {}
-T {hold outlasts boost by about 0.3 us} 880 3650 0 0 0.2 0.2 {}
-T {0.6 pF bled by about 1 uA} 1100 3990 0 0 0.2 0.2 {}
+T {hold outlasts boost by 0.7 to 1.4 us, so that both loops settle on the bare resistors before the lead caps are let go} 880 3650 0 0 0.2 0.2 {}
+T {1.8 pF bled by about 1 uA} 1100 3990 0 0 0.2 0.2 {}
 T {both lead caps are shorted during hold, so neither loop winds up} 1660 3650 0 0 0.2 0.2 {}
 T {follower lifts vbn to a threshold below loop_n} 2200 3650 0 0 0.2 0.2 {}
 T {a threshold of vpark over vbp turns the source excess into charge on vbn and clears a high vpark} 2200 4020 0 0 0.2 0.2 {}
@@ -355,7 +355,7 @@ C {lab_pin.sym} 900 3870 0 0 {name=l481 lab=hold}
 C {lab_pin.sym} 860 3900 0 0 {name=l482 lab=ib}
 C {lab_pin.sym} 900 3930 0 0 {name=l483 lab=vssa}
 C {lab_pin.sym} 900 3900 0 0 {name=l484 lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 1140 3830 0 0 {name=CHOLD model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1140 3830 0 0 {name=CHOLD model=cap_cmim w=35e-6 l=35e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 3800 0 0 {name=l485 lab=hold}
 C {lab_pin.sym} 1140 3860 0 0 {name=l486 lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 3900 0 0 {name=MHOLDINV l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
