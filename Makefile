@@ -43,7 +43,7 @@ build/layout/dac_core.gds: layout/dac_core.py
 extracted: build/extracted/dac_core.merged.spice
 
 build/extracted/dac_core.spice: build/layout/dac_core.gds build/xschem/dac_core.spice
-	signoff extract signoff/dac.toml dac_core >build/extract.log 2>&1 || { cat build/extract.log; exit 1; }
+	signoff extract signoff/dac.toml dac_core -D extracted= >build/extract.log 2>&1 || { cat build/extract.log; exit 1; }
 
 build/extracted/dac_core.merged.spice: build/extracted/dac_core.spice python/merge_fingers.py
 	$(PYTHON) python/merge_fingers.py $< --output $@
