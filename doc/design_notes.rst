@@ -203,20 +203,119 @@ operating point), while Sparse found it. The amplifier is back on vpark. The
 lasting fix is in the DAC core: a replica sink whose drain sits at the
 reference diodes' voltage, or a cascode on it.
 
-I_P - I_N reaches 0.34 to 0.41 % in ten seeds at each corner (dac_match,
-schematic, 2026-12-20), against 0.3 %. Most of it is common to the three cells
-of a seed (sigma 0.15 to 0.18 % for the seed's mean, 0.06 % for a cell about
-that mean), so it comes from the replicas of the sink loop (REPPN and REPN, one
-80 um2 unit each) and not from the cells. A 5 mV offset of the sink-line amplifier moves it
-by 0.036 %. In a copy of the DAC core with four units in each of the two
-replicas and their switches four fingers wide (not committed, it is the drawn
-block's), the worst of ten seeds was 0.19, 0.24, 0.20 and 0.26 % at tt_1v20_25c,
-ss_1v08_125c, ss_1v08_m40c and ff_1v32_m40c. That change adds 10 uA to the sink
-loop and four times its replica gain. The gate-line loop gains, broken at each
-line with the cells parked (double injection), give 53 to 58 deg for the source
-loop and 50 to 58 deg for the sink loop now. With the four-unit replicas the
-sink loop keeps only 8 to 35 deg, and RZN at 62.5 kOhm with CZN at 16 pF bring
-it back to 57 to 61 deg, so the two changes go together.
+The sink loop sets every cell's I_P - I_N. REPPN, a copy of the source units on
+vbp, feeds loop_n, and REPN, a copy of the sink units on vbn, is servoed to take
+the same current, so a cell's sink matches its source only as far as REPPN and
+REPN match the cell's own units. With one half unit in each replica (80 um2 of
+gate), I_P - I_N reached 0.345 to 0.413 % in ten seeds (dac_match, schematic),
+against 0.3 %, and most of it was common to the three cells of a seed. Each
+replica is now four full cell units, 40/4 um in four fingers over one unit bar,
+and each replica switch has a cell switch's size (16/0.3 um and 8/0.4 um in
+eight fingers), so that it runs at the cells' current density and drops their
+V_DS. The sink loop carries 27 uA instead of 3.3 uA.
+
+Thirty seeds at tt_1v20_25c with mismatch on one group of devices at a time
+(copies of the dac_match deck, schematic) gave these sigmas of a cell's
+I_P - I_N:
+
+.. list-table::
+   :header-rows: 1
+
+   * - mismatch on
+     - sigma (%)
+   * - the cells' own units
+     - 0.083
+   * - sink-loop replicas, four half units
+     - 0.092
+   * - sink-loop replicas, four full units
+     - 0.061
+   * - loop amplifiers
+     - 0.017
+   * - cell switches
+     - 0.002
+
+The cells' own units set a floor. Taken as normal, these figures give a worst of
+ten seeds above 0.3 % for about two seed sets in five with half units and about
+one in seven with full units, which is why full units were kept.
+
+Worst I_P - I_N of three cells over ten seeds (``signoff sim
+signoff/cacfilteradc.toml dac_match --corner C``, 2026-12-20). Without mismatch
+the extracted core gives +0.030, -0.059, +0.019 and -0.002 %, and the worst
+cell against the mean, the dac_match row, is 0.073, 0.068, 0.075 and 0.077 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - one half unit, schematic (%)
+     - four units, schematic (%)
+     - four units, extracted (%)
+   * - tt_1v20_25c
+     - 0.345
+     - 0.232
+     - 0.274
+   * - ss_1v08_125c
+     - 0.413
+     - 0.254
+     - 0.216
+   * - ss_1v08_m40c
+     - 0.379
+     - 0.219
+     - 0.257
+   * - ff_1v32_m40c
+     - 0.399
+     - 0.207
+     - 0.274
+
+The nominal +0.030 % at tt_1v20_25c is the sink-line amplifier's own offset.
+loop_n sits 4.1 mV above vpark, because the output device of the NMOS mirror
+(MAN8, V_DS 0.53 V) carries 5.7 % more than its diode (MAN7, 0.32 V).
+
+The dac_loops bench (``signoff sim signoff/dac.toml dac_loops``, no row) breaks
+each gate line between dac_bias and the core with a series voltage source and a
+shunt current source, every cell parked and the outputs and vpark held at
+0.55 VDD, and takes the loop gain by double injection. The four-unit replicas
+give the sink loop eight times its former replica gain. With RZN at 62.5 kOhm
+and CZN at 16 pF it kept 43 to 55 deg. Its phase falls steeply above 1 MHz,
+where the loop amplifier's mirror poles lie, so a larger CZN alone gains little
+at a 1 MHz crossover. A sweep of RZN from 25 to 62.5 kOhm and CZN from 24 to
+32 pF chose 35.7 kOhm (0.5 by 70 um) and 27.8 pF (136 um square). The REPPN
+units add 27 % to the gate load of vbp, which left the source loop at 53.7 deg
+at ff_1v32_m40c (extracted), so CZP is now 7.4 pF (70 um square) instead of
+6.0 pF. Phase margin and crossover (dac_loops, 2026-12-20):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - source loop, extracted
+     - sink loop, extracted
+     - source loop, schematic
+     - sink loop, schematic
+   * - tt_1v20_25c
+     - 57.9 deg at 383 kHz
+     - 57.7 deg at 655 kHz
+     - 59.1 deg at 399 kHz
+     - 56.9 deg at 701 kHz
+   * - ss_1v08_125c
+     - 59.7 deg at 237 kHz
+     - 60.7 deg at 394 kHz
+     - 60.7 deg at 246 kHz
+     - 60.6 deg at 418 kHz
+   * - ss_1v08_m40c
+     - 57.7 deg at 454 kHz
+     - 59.5 deg at 844 kHz
+     - 58.8 deg at 473 kHz
+     - 58.0 deg at 906 kHz
+   * - ff_1v32_m40c
+     - 56.1 deg at 516 kHz
+     - 59.1 deg at 977 kHz
+     - 57.4 deg at 539 kHz
+     - 57.4 deg at 1046 kHz
+
+The same bench on the core before the replica change gives 55.3 and 49.9 deg at
+tt_1v20_25c. With the larger replicas the drawn core grew from 35,987 to
+41,814 um2 (``signoff run signoff/dac.toml``, 2026-12-20).
 
 DAC core layout
 ---------------

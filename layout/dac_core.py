@@ -24,10 +24,10 @@ PITCH = 0.8
 STRAP = {"up": 3.0, "pk": 0.0, "dn": -3.0}
 
 # widths: pins, left supply strap, row centre, replica spine
-EDGE = -16.0
-LEFT = -15.0
-CENTRE = 101.6
-SPINE = {"rep_p": 193.5, "loop_p": 195.9, "rep_pn": 196.7, "rep_n": 196.7, "loop_n": 199.1}
+EDGE = -18.8
+LEFT = -17.8
+CENTRE = 109.8
+SPINE = {"rep_p": 216.1, "loop_p": 218.5, "rep_pn": 219.3, "rep_n": 219.3, "loop_n": 227.2}
 
 # stub columns as fractions of a row device, so that no two stubs of a column meet
 ROW_X = [{"s": 0.1, "g": 0.25, "d": 0.4}, {"d": 0.6, "g": 0.75, "s": 0.9}]
@@ -44,22 +44,23 @@ SUPPLY_TRACK = CONTROL
 # each cell bus and the gate line between supply shields
 CELLS = "ABC"
 BUSES = ["shield0", "cell0", "shield1", "cell1", "shield2", "cell2", "shield3"]
-SOURCE = {"name": "dac_core_source", "mos": "pmos", "supply": "vdda", "right": 206.5,
-          "bar": (1.6, 166), "switch": (16, 0.3, 8), "replica_switch": (2, 0.3, 1),
-          "outer": ["D", "A", "B", "C", "MREPP", "d", "MREPPN", "C", "B", "A", "D"],
-          "inner": ["D", "C", "B", "A", "d", "d", "d", "A", "B", "C", "D"],
-          "pairs": ["MREPPN", "MREPP"], "spine": ["rep_p", "rep_pn"],
-          "gate": "vbp", "buses": BUSES + ["vbp", "shield4"],
-          "controls": ["up", "pk", "dn"], "replicas": [("rep_p", "loop_p"), ("rep_pn", "loop_n")], "through": []}
-SINK = {"name": "dac_core_sink", "mos": "nmos", "supply": "vssa", "right": 207.5,
-        "bar": (1.25, 202), "switch": (8, 0.4, 8), "replica_switch": (1, 0.4, 1),
-        "outer": ["D", "A", "B", "C", "MREF2", "MREPN", "d", "C", "B", "A", "D"],
-        "inner": ["D", "C", "B", "A", "MREF0", "MSINKP", "MREF1", "A", "B", "C", "D"],
-        "pairs": ["MREF2", "MREF1", "MREF0", "MREPN", "MSINKP"], "spine": ["rep_n", "loop_p"],
-        "gate": "vbn", "buses": BUSES + ["vbn", "shield4", "ib"],
-        "controls": ["dn", "pk", "up"], "replicas": [("rep_n", "loop_n")], "through": ["loop_p"]}
-DRAIN = {"MREPP": "rep_p", "MREPPN": "rep_pn", "MREPN": "rep_n", "MSINKP": "loop_p", "MREF0": "ib", "MREF1": "ib",
-         "MREF2": "ib"}
+# the sink loop's replicas are four full units (R) flanking the half units of the centre
+SOURCE = {"name": "dac_core_source", "mos": "pmos", "supply": "vdda", "right": 229.0,
+          "bar": (1.6, 166), "switch": (16, 0.3, 8),
+          "outer": ["D", "A", "B", "C", "MREPPN0", "MREPP", "d", "MREPPN1", "C", "B", "A", "D"],
+          "inner": ["D", "C", "B", "A", "MREPPN2", "d", "d", "MREPPN3", "A", "B", "C", "D"],
+          "units": ["MREPPN0", "MREPPN1", "MREPPN2", "MREPPN3"], "pairs": ["MREPP"], "spine": ["rep_p", "rep_pn"],
+          "gate": "vbp", "buses": BUSES + ["vbp", "shield4"], "controls": ["up", "pk", "dn"],
+          "replicas": [("rep_p", "loop_p", (2, 0.3, 1)), ("rep_pn", "loop_n", (16, 0.3, 8))], "through": []}
+SINK = {"name": "dac_core_sink", "mos": "nmos", "supply": "vssa", "right": 230.0,
+        "bar": (1.25, 202), "switch": (8, 0.4, 8),
+        "outer": ["D", "A", "B", "C", "MREPN2", "MREF2", "MREF1", "MREPN3", "C", "B", "A", "D"],
+        "inner": ["D", "C", "B", "A", "MREPN0", "MREF0", "MSINKP", "MREPN1", "A", "B", "C", "D"],
+        "units": ["MREPN0", "MREPN1", "MREPN2", "MREPN3"], "pairs": ["MREF2", "MREF1", "MREF0", "MSINKP"],
+        "spine": ["rep_n", "loop_p"], "gate": "vbn", "buses": BUSES + ["vbn", "shield4", "ib"],
+        "controls": ["dn", "pk", "up"], "replicas": [("rep_n", "loop_n", (8, 0.4, 8))], "through": ["loop_p"]}
+DRAIN = {"MREPP": "rep_p", "MSINKP": "loop_p", "MREF0": "ib", "MREF1": "ib", "MREF2": "ib",
+         **{f"MREPPN{index}": "rep_pn" for index in range(4)}, **{f"MREPN{index}": "rep_n" for index in range(4)}}
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -91,7 +92,9 @@ def climb(cell, level, x, y):
 def stub(cell, x, y0, y1, start=2, end=4):
     """metal3 from metal `start` at y0 to metal `end` at y1"""
     climb(cell, start, x, y0)
-    box(cell, "m3", x - 0.15, y0, x + 0.15, y1)
+    # a short stub is as wide as its pads, which would otherwise leave a metal3 notch between them
+    half = 0.2 if abs(y1 - y0) < 0.62 else 0.15
+    box(cell, "m3", x - half, y0, x + half, y1)
     climb(cell, end, x, y1)
 
 
@@ -162,7 +165,7 @@ class Device:
 def rows_of(cell, spec):
     rows = []
     for index, names in enumerate([spec["outer"], spec["inner"]]):
-        sizes = [UNIT if name in "D" + CELLS else HALF for name in names]
+        sizes = [UNIT if name in ["D", *CELLS, *spec["units"]] else HALF for name in names]
         x = CENTRE - (sum(map(width, sizes)) + GAP * (len(names) - 1)) / 2
         row = []
         for name, size in zip(names, sizes):
@@ -174,12 +177,15 @@ def rows_of(cell, spec):
 
 
 def bars(cell, spec):
-    """dummy, A B C A B C, the nested pairs, C B A C B A, dummy; returns each bar's name and height"""
+    """dummy, A B C R A B C R, the nested pairs, R C B A R C B A, dummy; returns each bar's name and height"""
     bar_width, length = spec["bar"]
     count = len(spec["pairs"])
-    stack = ["D", *CELLS * 2] + [""] * 2 * count + [*CELLS[::-1] * 2, "D"]
+    first, second, third, fourth = spec["units"]
+    side = [*CELLS, first, *CELLS, second]
+    first_pair = 1 + len(side)
+    stack = ["D", *side] + [""] * 2 * count + [third, *CELLS[::-1], fourth, *CELLS[::-1], "D"]
     for number, name in enumerate(spec["pairs"]):
-        stack[7 + number], stack[6 + 2 * count - number] = name, "b"
+        stack[first_pair + number], stack[first_pair - 1 + 2 * count - number] = name, "b"
     ys = [BARS + bar_width / 2 + index * (bar_width + BAR_GAP) for index in range(len(stack))]
     rppd = layout.create_cell("rppd", "SG13_dev", {"w": f"{bar_width}u", "l": f"{length}u", "b": "0"})
     for name, y in zip(stack, ys):
@@ -189,13 +195,13 @@ def bars(cell, spec):
         if name in ("D", "b"):
             line(cell, "m2", LEFT, -0.28, y)
             via(cell, 2, LEFT, y)
-        if name in ("D", *CELLS):
+        if name in ("D", *CELLS, *spec["units"]):
             line(cell, "m2", length + 0.28, spec["right"], y)
             via(cell, 2, spec["right"], y)
 
     # the mid node of each pair: metal1 for the inner one, nested metal2 for the others
     for number in range(count):
-        lower, upper = ys[7 + number], ys[6 + 2 * count - number]
+        lower, upper = ys[first_pair + number], ys[first_pair - 1 + 2 * count - number]
         if number == count - 1:
             box(cell, "m1", length + 0.13, lower, length + 0.43, upper)
             continue
@@ -242,11 +248,11 @@ def half(spec):
             line(cell, "m4", x - 0.2, SPINE[drain] + 0.2, lines[drain])
         device.connect("g", place["g"] * device.width, lines["ib" if drain in ("ib", "loop_p") else spec["gate"]])
 
-    # switch groups under the inner row's columns 2, 5 and 8, each fed by one drop from its bus
+    # switch groups under the inner row's B units and its centre, each fed by one drop from its bus
     size = spec["switch"]
-    for index, column in enumerate([2, 5, 8]):
-        above = rows[1][column]
-        drop = above.x + DROP_X * above.width
+    outside = [rows[1][2], rows[1][-3]]
+    drops = [outside[0].x + DROP_X * outside[0].width, CENTRE, outside[1].x + DROP_X * outside[1].width]
+    for index, drop in enumerate(drops):
         x = round(drop - 1.5 * SWITCH_PITCH + 0.5, 2)
         for position, role in enumerate(spec["controls"]):
             device = Device(cell, spec["mos"], size, x + position * SWITCH_PITCH, SWITCH)
@@ -259,11 +265,10 @@ def half(spec):
         stub(cell, drop, top, lines[f"cell{index}"], 1)
 
     # replica switches at the right end, each between its spine lines, gates on the other supply
-    size = spec["replica_switch"]
     other = (SINK if spec is SOURCE else SOURCE)["right"]
     for name in spec["through"]:
         stub(cell, SPINE[name], lines[name], 0.0, 4, 3)
-    for source, drain in spec["replicas"]:
+    for source, drain, size in spec["replicas"]:
         device = Device(cell, spec["mos"], size, SPINE[source] + 0.6, SWITCH)
         top, middle = SWITCH + size[0] / size[2] + 0.58, SWITCH + size[0] / size[2] / 2
         box(cell, "m1", SPINE[source] - 0.2, top - 0.2, device.x + 0.5, top + 0.2)

@@ -11,9 +11,10 @@ C {iopin.sym} -800 -1080 0 0 {name=p5 lab=vbp}
 C {iopin.sym} -800 -1050 0 0 {name=p6 lab=vbn}
 C {iopin.sym} -800 -1020 0 0 {name=p7 lab=loop_p}
 C {iopin.sym} -800 -990 0 0 {name=p8 lab=loop_n}
-T {250k with the cap puts a zero under each loop crossover} 2400 1150 0 0 0.2 0.2 {}
+T {each RC puts a zero under its loop's crossover} 2400 1150 0 0 0.2 0.2 {}
+T {sink loop 36k and 28 pF: its four-unit replicas give it eight times the gain} 2400 1240 0 0 0.2 0.2 {}
 T {caps return to vpark so that the parked cells move both amplifier inputs together} 2400 1180 0 0 0.2 0.2 {}
-T {6 pF keeps 45 deg on the source loop with the cells parked} 2400 1210 0 0 0.2 0.2 {}
+T {7.4 pF keeps 55 deg on the source loop with the cells parked and the sink replicas on vbp} 2400 1210 0 0 0.2 0.2 {}
 T {pmos line amplifier} 0 1920 0 0 0.3 0.3 {}
 T {l 8u for gain, output reaches 0.3 V} 0 1950 0 0 0.2 0.2 {}
 T {nmos line amplifier} 1400 1920 0 0 0.3 0.3 {}
@@ -37,13 +38,13 @@ T {wire} 2820 2590 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 1300 0 0 {name=RZP w=0.5e-6 l=481e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 1270 0 0 {name=l271 lab=loop_p}
 C {lab_pin.sym} 2400 1330 0 0 {name=l272 lab=zero_p}
-C {sg13g2_pr/cap_cmim.sym} 2400 1430 0 0 {name=CZP model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 1430 0 0 {name=CZP model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 1400 0 0 {name=l273 lab=zero_p}
 C {lab_pin.sym} 2400 1460 0 0 {name=l274 lab=vpark}
-C {sg13g2_pr/rppd.sym} 2600 1300 0 0 {name=RZN w=0.5e-6 l=481e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2600 1300 0 0 {name=RZN w=0.5e-6 l=70e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2600 1270 0 0 {name=l275 lab=loop_n}
 C {lab_pin.sym} 2600 1330 0 0 {name=l276 lab=zero_n}
-C {sg13g2_pr/cap_cmim.sym} 2600 1430 0 0 {name=CZN model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2600 1430 0 0 {name=CZN model=cap_cmim w=136e-6 l=136e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 1400 0 0 {name=l277 lab=zero_n}
 C {lab_pin.sym} 2600 1460 0 0 {name=l278 lab=vpark}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 2200 0 0 {name=MAP1 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u

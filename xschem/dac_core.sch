@@ -42,7 +42,7 @@ T {sink unit: 4 fingers of 10u, l 4u, 640 um2 per sink} 0 990 0 0 0.2 0.2 {}
 T {rppd 1.25u x 202u, 0.28 V at 6.7 uA} 0 1015 0 0 0.2 0.2 {}
 T {reference, 10 uA in three half units} 0 1220 0 0 0.3 0.3 {}
 T {half unit: 2 fingers over two unit bars in series} 0 1250 0 0 0.2 0.2 {}
-T {replica switches: one finger of the cell switch, 1/8 of its current} 1200 1120 0 0 0.2 0.2 {}
+T {source replica switch: one finger of the cell switch, 1/8 of its current} 1200 1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RP00 w=1.6e-6 l=166e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdda}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=source0_0}
@@ -433,39 +433,89 @@ C {lab_pin.sym} 1520 1330 0 0 {name=l247 lab=loop_p}
 C {lab_pin.sym} 1480 1300 0 0 {name=l248 lab=vssa}
 C {lab_pin.sym} 1520 1270 0 0 {name=l249 lab=rep_p}
 C {lab_pin.sym} 1520 1300 0 0 {name=l250 lab=vdda}
-C {sg13g2_pr/rppd.sym} 1800 1200 0 0 {name=RREPPNB w=1.6e-6 l=166e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 1170 0 0 {name=l625 lab=vdda}
-C {lab_pin.sym} 1800 1230 0 0 {name=l626 lab=reppn_m}
-C {sg13g2_pr/rppd.sym} 1700 1200 0 0 {name=RREPPNA w=1.6e-6 l=166e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1700 1170 0 0 {name=l627 lab=reppn_m}
-C {lab_pin.sym} 1700 1230 0 0 {name=l628 lab=reppn_s}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 1330 0 0 {name=MREPPN l=4u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8p ad=3.8p ps=41.36u pd=20.76u
+T {sink-loop replicas: four cell units each, so that they add less to I_P - I_N than a cell does} 1100 1860 0 0 0.3 0.3 {}
+T {replica switches of the cell switches' size} 1100 1895 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1970 0 0 {name=RREPPN0 w=1.6e-6 l=166e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1940 0 0 {name=l700 lab=vdda}
+C {lab_pin.sym} 1200 2000 0 0 {name=l701 lab=reppn0_s}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 2100 0 0 {name=MREPPN0 l=4u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=10.6p ad=7.6p ps=62.12u pd=41.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1900 1360 0 0 {name=l253 lab=rep_pn}
-C {lab_pin.sym} 1860 1330 0 0 {name=l254 lab=vbp}
-C {lab_pin.sym} 1900 1300 0 0 {name=l255 lab=reppn_s}
-C {lab_pin.sym} 1900 1330 0 0 {name=l256 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1300 0 0 {name=MSREPPN l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {lab_pin.sym} 1300 2130 0 0 {name=l702 lab=rep_pn}
+C {lab_pin.sym} 1260 2100 0 0 {name=l703 lab=vbp}
+C {lab_pin.sym} 1300 2070 0 0 {name=l704 lab=reppn0_s}
+C {lab_pin.sym} 1300 2100 0 0 {name=l705 lab=vdda}
+C {sg13g2_pr/rppd.sym} 1650 1970 0 0 {name=RREPPN1 w=1.6e-6 l=166e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1650 1940 0 0 {name=l706 lab=vdda}
+C {lab_pin.sym} 1650 2000 0 0 {name=l707 lab=reppn1_s}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1730 2100 0 0 {name=MREPPN1 l=4u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=10.6p ad=7.6p ps=62.12u pd=41.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 1330 0 0 {name=l257 lab=loop_n}
-C {lab_pin.sym} 2080 1300 0 0 {name=l258 lab=vssa}
-C {lab_pin.sym} 2120 1270 0 0 {name=l259 lab=rep_pn}
-C {lab_pin.sym} 2120 1300 0 0 {name=l260 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1500 0 0 {name=MSREPN l=0.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {lab_pin.sym} 1750 2130 0 0 {name=l708 lab=rep_pn}
+C {lab_pin.sym} 1710 2100 0 0 {name=l709 lab=vbp}
+C {lab_pin.sym} 1750 2070 0 0 {name=l710 lab=reppn1_s}
+C {lab_pin.sym} 1750 2100 0 0 {name=l711 lab=vdda}
+C {sg13g2_pr/rppd.sym} 2100 1970 0 0 {name=RREPPN2 w=1.6e-6 l=166e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 1940 0 0 {name=l712 lab=vdda}
+C {lab_pin.sym} 2100 2000 0 0 {name=l713 lab=reppn2_s}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 2100 0 0 {name=MREPPN2 l=4u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=10.6p ad=7.6p ps=62.12u pd=41.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 1470 0 0 {name=l261 lab=loop_n}
-C {lab_pin.sym} 2080 1500 0 0 {name=l262 lab=vdda}
-C {lab_pin.sym} 2120 1530 0 0 {name=l263 lab=rep_n}
-C {lab_pin.sym} 2120 1500 0 0 {name=l264 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1600 0 0 {name=MREPN l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8p ad=3.8p ps=41.36u pd=20.76u
+C {lab_pin.sym} 2200 2130 0 0 {name=l714 lab=rep_pn}
+C {lab_pin.sym} 2160 2100 0 0 {name=l715 lab=vbp}
+C {lab_pin.sym} 2200 2070 0 0 {name=l716 lab=reppn2_s}
+C {lab_pin.sym} 2200 2100 0 0 {name=l717 lab=vdda}
+C {sg13g2_pr/rppd.sym} 2550 1970 0 0 {name=RREPPN3 w=1.6e-6 l=166e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2550 1940 0 0 {name=l718 lab=vdda}
+C {lab_pin.sym} 2550 2000 0 0 {name=l719 lab=reppn3_s}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2630 2100 0 0 {name=MREPPN3 l=4u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=10.6p ad=7.6p ps=62.12u pd=41.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1900 1570 0 0 {name=l265 lab=rep_n}
-C {lab_pin.sym} 1860 1600 0 0 {name=l266 lab=vbn}
-C {lab_pin.sym} 1900 1630 0 0 {name=l267 lab=repn_s}
-C {lab_pin.sym} 1900 1600 0 0 {name=l268 lab=vssa}
-C {sg13g2_pr/rppd.sym} 1800 1730 0 0 {name=RREPNA w=1.25e-6 l=202e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 1700 0 0 {name=l617 lab=repn_s}
-C {lab_pin.sym} 1800 1760 0 0 {name=l618 lab=repn_m}
-C {sg13g2_pr/rppd.sym} 1900 1730 0 0 {name=RREPNB w=1.25e-6 l=202e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 1700 0 0 {name=l619 lab=repn_m}
-C {lab_pin.sym} 1900 1760 0 0 {name=l620 lab=vssa}
+C {lab_pin.sym} 2650 2130 0 0 {name=l720 lab=rep_pn}
+C {lab_pin.sym} 2610 2100 0 0 {name=l721 lab=vbp}
+C {lab_pin.sym} 2650 2070 0 0 {name=l722 lab=reppn3_s}
+C {lab_pin.sym} 2650 2100 0 0 {name=l723 lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 2070 0 0 {name=MSREPPN l=0.3u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=3.64p ad=3.04p ps=23.64u pd=19.04u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3120 2100 0 0 {name=l724 lab=loop_n}
+C {lab_pin.sym} 3080 2070 0 0 {name=l725 lab=vssa}
+C {lab_pin.sym} 3120 2040 0 0 {name=l726 lab=rep_pn}
+C {lab_pin.sym} 3120 2070 0 0 {name=l727 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 2370 0 0 {name=MSREPN l=0.4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=1.82p ad=1.52p ps=13.64u pd=11.04u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3120 2340 0 0 {name=l728 lab=loop_n}
+C {lab_pin.sym} 3080 2370 0 0 {name=l729 lab=vdda}
+C {lab_pin.sym} 3120 2400 0 0 {name=l730 lab=rep_n}
+C {lab_pin.sym} 3120 2370 0 0 {name=l731 lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2400 0 0 {name=MREPN0 l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=10.6p ad=7.6p ps=62.12u pd=41.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1300 2370 0 0 {name=l732 lab=rep_n}
+C {lab_pin.sym} 1260 2400 0 0 {name=l733 lab=vbn}
+C {lab_pin.sym} 1300 2430 0 0 {name=l734 lab=repn0_s}
+C {lab_pin.sym} 1300 2400 0 0 {name=l735 lab=vssa}
+C {sg13g2_pr/rppd.sym} 1200 2530 0 0 {name=RREPN0 w=1.25e-6 l=202e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 2500 0 0 {name=l736 lab=repn0_s}
+C {lab_pin.sym} 1200 2560 0 0 {name=l737 lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1730 2400 0 0 {name=MREPN1 l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=10.6p ad=7.6p ps=62.12u pd=41.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1750 2370 0 0 {name=l738 lab=rep_n}
+C {lab_pin.sym} 1710 2400 0 0 {name=l739 lab=vbn}
+C {lab_pin.sym} 1750 2430 0 0 {name=l740 lab=repn1_s}
+C {lab_pin.sym} 1750 2400 0 0 {name=l741 lab=vssa}
+C {sg13g2_pr/rppd.sym} 1650 2530 0 0 {name=RREPN1 w=1.25e-6 l=202e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1650 2500 0 0 {name=l742 lab=repn1_s}
+C {lab_pin.sym} 1650 2560 0 0 {name=l743 lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 2400 0 0 {name=MREPN2 l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=10.6p ad=7.6p ps=62.12u pd=41.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2200 2370 0 0 {name=l744 lab=rep_n}
+C {lab_pin.sym} 2160 2400 0 0 {name=l745 lab=vbn}
+C {lab_pin.sym} 2200 2430 0 0 {name=l746 lab=repn2_s}
+C {lab_pin.sym} 2200 2400 0 0 {name=l747 lab=vssa}
+C {sg13g2_pr/rppd.sym} 2100 2530 0 0 {name=RREPN2 w=1.25e-6 l=202e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 2500 0 0 {name=l748 lab=repn2_s}
+C {lab_pin.sym} 2100 2560 0 0 {name=l749 lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2630 2400 0 0 {name=MREPN3 l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=10.6p ad=7.6p ps=62.12u pd=41.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2650 2370 0 0 {name=l750 lab=rep_n}
+C {lab_pin.sym} 2610 2400 0 0 {name=l751 lab=vbn}
+C {lab_pin.sym} 2650 2430 0 0 {name=l752 lab=repn3_s}
+C {lab_pin.sym} 2650 2400 0 0 {name=l753 lab=vssa}
+C {sg13g2_pr/rppd.sym} 2550 2530 0 0 {name=RREPN3 w=1.25e-6 l=202e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2550 2500 0 0 {name=l754 lab=repn3_s}
+C {lab_pin.sym} 2550 2560 0 0 {name=l755 lab=vssa}
