@@ -195,3 +195,82 @@ on a clean clone (``signoff run signoff/cacfilteradc.toml``) of 2026-12-20.
        would. Still open and on the pending list: f0 about 10 % above the
        calculation, the missing 2 kOhm runs, and the comparison with the
        model.
+   * - R3-1
+     - high
+     - The whole-loop transient stopped with "timestep too small" at a rising
+       comparator clock edge at ss_1v08_125c, ss_1v08_m40c and ff_1v32_m40c,
+       and flash sample 4 the same way; steps down to 5e-21 s did not
+       converge.
+     - Cause found on a flash-and-encoder deck: a diverging Newton iteration
+       leaves NaN in the solution that the kit's OSDI devices restart from, at
+       edges taken in one long step. Gear with KLU and a 0.5 ns maximum step
+       in every whole-loop deck; the operating point by pseudo-transient
+       (design notes, Benches).
+     - Tone at four corners, step, six f0 runs and ten flash samples on CI's
+       netlist.
+     - @@R31
+   * - R3-2
+     - medium
+     - The bias outputs read 2.4 % high (drain-induced shift in the NMOS input
+       mirror), -0.37 dB of gain at tt_1v20_25c; -0.78 dB at ff_1v32_m40c.
+     - Self-cascoded NMOS input mirror in the bias block (design notes, Bias).
+     - Tone at four corners on the extracted DAC core.
+     - @@R32
+   * - R3-3
+     - medium
+     - Start-up settled in 4.86 us at ss_1v08_125c against the 5 us row.
+     - Longer hold of the DAC gate-line loops at start-up, hold capacitor
+       1.8 pF (design notes, DAC and drivers); OTA start-up (design notes,
+       OTA).
+     - startup at four corners, and at the crossed corners.
+     - @@R33
+   * - R3-4
+     - medium
+     - At ss_1v08_m40c the outer flash thresholds moved about 2 mV per mV of
+       v2 common mode; one of ten seeds gave 20.3 mV.
+     - Comparator input devices 2/4 um in place of 4/1 um, gate filters
+       36 kOhm (design notes, Flash).
+     - ``make review-flash_cm``; ten flash seeds at each corner.
+     - @@R34
+   * - R3-5
+     - medium
+     - A drawn DAC holding only the cells would leave the reference and
+       replica units outside the common centroid, and a gradient would become
+       a gain error that dac_match never sees.
+     - dac_core holds the cells, switches, reference and replica units in one
+       common-centroid array with dummies (layout/dac_core.py); dac_bias stays
+       schematic. Sink-loop replicas of four cell units each.
+     - ``signoff run signoff/dac.toml`` (DRC, LVS, extraction, dac_match on
+       the extracted core, the planted layout fault); tone, dac_match and
+       noise of signoff/cacfilteradc.toml on the extracted core.
+     - @@R35
+   * - R3-6
+     - medium
+     - The tone took 25 to 37 min of one core; the extracted core, the model
+       and more faults would take CI past 45 min.
+     - KLU in the transient decks; tone at most 30 min of one core, CI at most
+       45 min.
+     - CPU of every tone run and of ``.ci/run``.
+     - @@R36
+   * - R3-7
+     - low
+     - With cells steered the noise bench gives 14.0 nA at code 3, leaving no
+       room for the 70 dB stretch row.
+     - Bias mirror pair at 8/8 um for lower flicker noise (design notes,
+       Bias).
+     - noise bench at code 3.
+     - Noise bench (schematic, 2026-12-20): code 3 went from 13.75 to 12.28 nA
+       at tt_1v20_25c and from 14.39 to 13.42 nA at ss_1v08_125c; zero code
+       unchanged (3.73, 4.79, 3.28 and 3.03 nA). The model's SNDR with the
+       code-dependent noise is not built yet.
+   * - R3-8
+     - medium
+     - The SR latch drove the encoder from 0.3 um NMOS and a 0.6 um PMOS stack
+       and took 0.45 ns from 0.4 to 0.95 V at ss_1v08_m40c.
+     - Inverters between the latch and the encoder (design notes, Flash).
+     - Comparator bench: regeneration plus output time at ss_1v08_m40c with a
+       100 uV step.
+     - ``signoff sim signoff/cacfilteradc.toml comparator`` (schematic,
+       2026-12-20): 3.68 ns at ss_1v08_m40c, met (under 5 ns); 2.71 ns at
+       tt_1v20_25c and 4.78 ns at ss_1v08_125c; the run at ff_1v32_m40c did
+       not finish in its 30 min time-out (no figure).
