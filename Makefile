@@ -50,7 +50,7 @@ clean:
 REVIEW := build/review
 CONFIG := signoff/cacfilteradc.toml
 ALL_CORNERS := tt_1v20_25c,ss_1v08_125c,ss_1v08_m40c,ff_1v32_m40c
-REVIEW_RUNS := step codes ota_swing flash_corners flash_cm flash_tt flash_stiff tone_cpu tone_rs10k f0
+REVIEW_RUNS := step codes ota_swing flash_corners flash_cm flash_tt flash_stiff comparator tone_cpu tone_rs10k f0
 
 .PHONY: review $(REVIEW_RUNS:%=review-%)
 review: $(REVIEW_RUNS:%=review-%)
@@ -70,7 +70,7 @@ review-ota_swing: all
 
 review-flash_corners: all
 	@mkdir -p $(REVIEW)
-	signoff sim $(CONFIG) flash --corner ff_1v32_m40c,ss_1v08_m40c --out $(REVIEW)/flash_corners > $(REVIEW)/flash_corners.log 2>&1
+	signoff sim $(CONFIG) flash --corner $(ALL_CORNERS) --out $(REVIEW)/flash_corners > $(REVIEW)/flash_corners.log 2>&1
 
 review-flash_cm: all
 	@mkdir -p $(REVIEW)
@@ -84,6 +84,11 @@ review-flash_tt: all
 review-flash_stiff: all
 	@mkdir -p $(REVIEW)
 	signoff sim $(CONFIG) flash_stiff --corner tt_1v20_25c --samples 0 --out $(REVIEW)/flash_stiff > $(REVIEW)/flash_stiff.log 2>&1
+
+# regeneration and output time at the smallest input step, at every corner
+review-comparator: all
+	@mkdir -p $(REVIEW)
+	signoff sim $(CONFIG) comparator --corner $(ALL_CORNERS) --out $(REVIEW)/comparator > $(REVIEW)/comparator.log 2>&1
 
 # CPU time of one tone run, single thread, at the two corners the review named
 review-tone_cpu: all

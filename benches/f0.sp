@@ -10,7 +10,7 @@ cacfilteradc response at one tone frequency over 5 us after 2 us of settling, fo
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 3.90625n 7u
+tran 3.90625n 7u 0 0.5n
 echo "name value" > f0_tone.txt
 echo "tone_hz $&tone_frequency" >> f0_tone.txt
 echo "tone_peak $&tone_amplitude" >> f0_tone.txt

@@ -7,22 +7,11 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
 
 import numpy as np  # noqa: E402
 
-from flash import flip_threshold, ideal_thresholds, smallest_step, worst_error  # noqa: E402
+from flash import flip_threshold, ideal_thresholds, read_taps, smallest_step, worst_error  # noqa: E402
 from tone import read_table  # noqa: E402
 
 PERIOD = 31.25e-9
 CLOCKS = 299
-
-
-def read_taps(path):
-    taps = {}
-    with open(path) as handle:
-        if handle.readline().split() != ["tap", "volts"]:
-            raise ValueError(f"{path} has an unknown header")
-        for line in handle:
-            name, value = line.split()
-            taps[name] = float(value)
-    return taps
 
 
 def main():

@@ -52,7 +52,8 @@ xff3 nc3 clk_b q3 vddd vddd vssd sg13g2_dfrbpq_1
 xff4 nc4 clk_b q4 vddd vddd vssd sg13g2_dfrbpq_1
 xff5 nc5 clk_b q5 vddd vddd vssd sg13g2_dfrbpq_1
 
-.options method=gear
+* gear with a 0.5 ns maximum step, as in the whole-loop decks (Design notes, Benches)
+.options method=gear klu
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(rampp) v(rampn)
 + v(rp3) v(rp2) v(rp1) v(rn1) v(rn2) v(rn3)
 
@@ -66,7 +67,7 @@ foreach tap rp3 rp2 rp1 rn1 rn2 rn3
   let level = v($tap)
   echo "$tap $&level" >> flash_taps.txt
 end
-tran 3.90625n 9.375u
+tran 3.90625n 9.375u 0 0.5n
 let vin = v(rampp) - v(rampn)
 linearize vin v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)
 wrdata flash_ramp.txt vin v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)

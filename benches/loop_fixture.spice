@@ -48,8 +48,16 @@ cload5 therm_5 0 20f
 + v(xdut.therm_raw_3)=0 v(xdut.therm_raw_4)=0 v(xdut.therm_raw_5)=0
 + v(xdut.xflash.qb0)=0 v(xdut.xflash.qb1)=0 v(xdut.xflash.qb2)=0
 + v(xdut.xflash.qb3)={vdd} v(xdut.xflash.qb4)={vdd} v(xdut.xflash.qb5)={vdd}
++ v(xdut.xflash.xcmp0.latchq)={vdd} v(xdut.xflash.xcmp1.latchq)={vdd} v(xdut.xflash.xcmp2.latchq)={vdd}
++ v(xdut.xflash.xcmp3.latchq)=0 v(xdut.xflash.xcmp4.latchq)=0 v(xdut.xflash.xcmp5.latchq)=0
++ v(xdut.xflash.xcmp0.latchqb)=0 v(xdut.xflash.xcmp1.latchqb)=0 v(xdut.xflash.xcmp2.latchqb)=0
++ v(xdut.xflash.xcmp3.latchqb)={vdd} v(xdut.xflash.xcmp4.latchqb)={vdd} v(xdut.xflash.xcmp5.latchqb)={vdd}
 
-* integration: plain trapezoidal and gear both stop with a timestep too small at
-* comparator clock edges at some corners (Design notes, Benches); damped
-* trapezoidal integration ran through at tt_1v20_25c in the least CPU time
-.options method=trap xmu=0.45
+* integration: a Newton step that diverges leaves NaN in the solution that the
+* kit's OSDI devices restart from, so no smaller step converges and the run stops
+* with "timestep too small". Such steps come at clock edges, when ngspice loses the
+* breakpoint at the end of an edge and takes the edge in one step of a tenth of the
+* maximum step. Each tran line gives a 0.5 ns maximum step, which keeps that step
+* at 50 ps. Gear integration does not ring at the edges, and KLU halves the CPU
+* time (Design notes, Benches).
+.options method=gear klu

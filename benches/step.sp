@@ -9,7 +9,7 @@ cacfilteradc DC step: polarity of both integrators and the mean code (the deck's
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 3.90625n 4u
+tran 3.90625n 4u 0 0.5n
 let v1 = v(xdut.v1p) - v(xdut.v1n)
 let v2 = v(xdut.v2p) - v(xdut.v2n)
 meas tran v1_mean avg v1 from=2u to=4u

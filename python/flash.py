@@ -7,6 +7,18 @@ NOMINAL_STEPS = np.array([-2.5, -1.5, -0.5, 0.5, 1.5, 2.5])
 REFERENCE_TAPS = [("rn3", "rp3"), ("rn2", "rp2"), ("rn1", "rp1"), ("rp1", "rn1"), ("rp2", "rn2"), ("rp3", "rn3")]
 
 
+def read_taps(path):
+    """Tap voltages by name from the two-column table that the flash and tone decks write."""
+    taps = {}
+    with open(path) as handle:
+        if handle.readline().split() != ["tap", "volts"]:
+            raise ValueError(f"{path} has an unknown header")
+        for line in handle:
+            name, value = line.split()
+            taps[name] = float(value)
+    return taps
+
+
 def ideal_thresholds(taps):
     """refp - refn of each comparator from the ladder's tap voltages (a dict by tap name)."""
     return np.array([taps[refp] - taps[refn] for refp, refn in REFERENCE_TAPS])
@@ -45,3 +57,22 @@ def worst_error(measured, ideal):
 def smallest_step(ideal):
     ideal = np.sort(np.asarray(ideal, dtype=float))
     return float(np.min(np.diff(ideal)))
+
+
+def least_overdrive(edges, times, differential, thresholds):
+    """Smallest distance of the differential input from any threshold at the clock edges.
+
+    The input is interpolated at each edge; edges outside the record raise.
+    """
+    edges = np.asarray(edges, dtype=float)
+    times = np.asarray(times, dtype=float)
+    differential = np.asarray(differential, dtype=float)
+    thresholds = np.asarray(thresholds, dtype=float)
+    if len(edges) == 0 or times.shape != differential.shape or thresholds.size == 0:
+        raise ValueError("need edges, a record and thresholds")
+    if not np.all(np.isfinite(differential)) or not np.all(np.isfinite(thresholds)):
+        raise ValueError("the record or the thresholds are not finite")
+    if edges.min() < times[0] or edges.max() > times[-1]:
+        raise ValueError("a clock edge lies outside the record")
+    sampled = np.interp(edges, times, differential)
+    return float(np.min(np.abs(sampled[:, None] - thresholds[None, :])))

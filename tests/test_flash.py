@@ -56,3 +56,41 @@ def test_flat_stretch_with_rounding_is_a_ramp_but_a_real_fall_is_not():
     falling[3] = 0.003
     with pytest.raises(ValueError):
         flip_threshold(falling, falling > 0.005)
+
+
+def test_least_overdrive_of_a_slow_ramp():
+    from flash import least_overdrive
+    times = np.linspace(0.0, 1e-6, 101)
+    ramp = np.linspace(-0.35, 0.35, 101)
+    edges = np.array([0.1e-6, 0.5e-6, 0.9e-6])
+    thresholds = [-0.3, -0.18, -0.06, 0.06, 0.18, 0.3]
+    # the edges see -0.28, 0 and +0.28: 20 mV from -0.3 and +0.3
+    assert least_overdrive(edges, times, ramp, thresholds) == pytest.approx(0.02)
+    assert least_overdrive(edges[::-1], times, -ramp, thresholds) == pytest.approx(0.02)
+    assert least_overdrive([0.5e-6], times, ramp + 0.061, thresholds) == pytest.approx(0.001)
+
+
+def test_least_overdrive_rejects_edges_outside_and_garbled_records():
+    from flash import least_overdrive
+    times = np.linspace(0.0, 1e-6, 11)
+    ramp = np.linspace(-0.1, 0.1, 11)
+    with pytest.raises(ValueError):
+        least_overdrive([2e-6], times, ramp, [0.0])
+    with pytest.raises(ValueError):
+        least_overdrive([0.5e-6], times, ramp[:5], [0.0])
+    garbled = ramp.copy()
+    garbled[3] = np.nan
+    with pytest.raises(ValueError):
+        least_overdrive([0.5e-6], times, garbled, [0.0])
+
+
+def test_read_taps_keeps_names_and_rejects_a_garbled_table(tmp_path):
+    from flash import read_taps
+    good = tmp_path / "taps.txt"
+    good.write_text("tap volts\nrp3 0.81\nrn3 0.51\n")
+    assert read_taps(good) == {"rp3": pytest.approx(0.81), "rn3": pytest.approx(0.51)}
+    for text in ["volts tap\nrp3 0.81\n", "tap volts\nrp3\n", "tap volts\nrp3 high\n"]:
+        bad = tmp_path / "bad.txt"
+        bad.write_text(text)
+        with pytest.raises(ValueError):
+            read_taps(bad)

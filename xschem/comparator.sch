@@ -39,23 +39,23 @@ C {lab_pin.sym} 1100 180 0 1 {name=l14 lab=gateinn}
 C {sg13g2_pr/cap_cmim.sym} 1100 300 0 0 {name=C4 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 270 0 1 {name=l15 lab=gateinn}
 C {lab_pin.sym} 1100 330 0 1 {name=l16 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -30 0 1 {name=l17 lab=left}
 C {lab_pin.sym} -20 0 0 0 {name=l18 lab=gateinp}
 C {lab_pin.sym} 20 30 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l20 lab=vssa}
-T {l 1u: vth 0.34 v at ss cold; 4 um2 for matching} 70 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {l 4u: lower vth keeps the outer thresholds off the input common mode at ss cold} 70 -45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 -30 0 1 {name=l21 lab=left}
 C {lab_pin.sym} 380 0 0 0 {name=l22 lab=gaterefn}
 C {lab_pin.sym} 420 30 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 420 0 0 1 {name=l24 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M3 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M3 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 -30 0 1 {name=l25 lab=right}
 C {lab_pin.sym} 780 0 0 0 {name=l26 lab=gaterefp}
 C {lab_pin.sym} 820 30 0 1 {name=l27 lab=tail}
 C {lab_pin.sym} 820 0 0 1 {name=l28 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M4 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M4 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 -30 0 1 {name=l29 lab=right}
 C {lab_pin.sym} 1180 0 0 0 {name=l30 lab=gateinn}
 C {lab_pin.sym} 1220 30 0 1 {name=l31 lab=tail}
@@ -77,13 +77,13 @@ C {lab_pin.sym} 1020 -280 0 1 {name=l41 lab=resetb}
 C {lab_pin.sym} 980 -250 0 0 {name=l42 lab=setb}
 C {lab_pin.sym} 1020 -220 0 1 {name=l43 lab=right}
 C {lab_pin.sym} 1020 -250 0 1 {name=l44 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=M7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=M7 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 -470 0 1 {name=l45 lab=setb}
 C {lab_pin.sym} 180 -500 0 0 {name=l46 lab=resetb}
 C {lab_pin.sym} 220 -530 0 1 {name=l47 lab=vdda}
 C {lab_pin.sym} 220 -500 0 1 {name=l48 lab=vdda}
 T {l 0.5u keeps vtn + vtp well under 1.08 v} 270 -545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -500 0 0 {name=M8 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -500 0 0 {name=M8 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 -470 0 1 {name=l49 lab=resetb}
 C {lab_pin.sym} 980 -500 0 0 {name=l50 lab=setb}
 C {lab_pin.sym} 1020 -530 0 1 {name=l51 lab=vdda}
@@ -137,18 +137,18 @@ C {lab_pin.sym} 2520 -680 0 1 {name=l87 lab=vdda}
 C {lab_pin.sym} 2520 -650 0 1 {name=l88 lab=vdda}
 T {nor sr latch holds the decision through reset} 2570 -695 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -500 0 0 {name=M18 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2520 -470 0 1 {name=l89 lab=q}
-C {lab_pin.sym} 2480 -500 0 0 {name=l90 lab=qb}
+C {lab_pin.sym} 2520 -470 0 1 {name=l89 lab=latchq}
+C {lab_pin.sym} 2480 -500 0 0 {name=l90 lab=latchqb}
 C {lab_pin.sym} 2520 -530 0 1 {name=l91 lab=stackq}
 C {lab_pin.sym} 2520 -500 0 1 {name=l92 lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -250 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2520 -280 0 1 {name=l93 lab=q}
+C {lab_pin.sym} 2520 -280 0 1 {name=l93 lab=latchq}
 C {lab_pin.sym} 2480 -250 0 0 {name=l94 lab=reset}
 C {lab_pin.sym} 2520 -220 0 1 {name=l95 lab=vssa}
 C {lab_pin.sym} 2520 -250 0 1 {name=l96 lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -250 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 -280 0 1 {name=l97 lab=q}
-C {lab_pin.sym} 2780 -250 0 0 {name=l98 lab=qb}
+C {lab_pin.sym} 2820 -280 0 1 {name=l97 lab=latchq}
+C {lab_pin.sym} 2780 -250 0 0 {name=l98 lab=latchqb}
 C {lab_pin.sym} 2820 -220 0 1 {name=l99 lab=vssa}
 C {lab_pin.sym} 2820 -250 0 1 {name=l100 lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -650 0 0 {name=M21 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -157,37 +157,37 @@ C {lab_pin.sym} 3180 -650 0 0 {name=l102 lab=set}
 C {lab_pin.sym} 3220 -680 0 1 {name=l103 lab=vdda}
 C {lab_pin.sym} 3220 -650 0 1 {name=l104 lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -500 0 0 {name=M22 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3220 -470 0 1 {name=l105 lab=qb}
-C {lab_pin.sym} 3180 -500 0 0 {name=l106 lab=q}
+C {lab_pin.sym} 3220 -470 0 1 {name=l105 lab=latchqb}
+C {lab_pin.sym} 3180 -500 0 0 {name=l106 lab=latchq}
 C {lab_pin.sym} 3220 -530 0 1 {name=l107 lab=stackqb}
 C {lab_pin.sym} 3220 -500 0 1 {name=l108 lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -250 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3220 -280 0 1 {name=l109 lab=qb}
+C {lab_pin.sym} 3220 -280 0 1 {name=l109 lab=latchqb}
 C {lab_pin.sym} 3180 -250 0 0 {name=l110 lab=set}
 C {lab_pin.sym} 3220 -220 0 1 {name=l111 lab=vssa}
 C {lab_pin.sym} 3220 -250 0 1 {name=l112 lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -250 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3520 -280 0 1 {name=l113 lab=qb}
-C {lab_pin.sym} 3480 -250 0 0 {name=l114 lab=q}
+C {lab_pin.sym} 3520 -280 0 1 {name=l113 lab=latchqb}
+C {lab_pin.sym} 3480 -250 0 0 {name=l114 lab=latchq}
 C {lab_pin.sym} 3520 -220 0 1 {name=l115 lab=vssa}
 C {lab_pin.sym} 3520 -250 0 1 {name=l116 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=M25 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=M25 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 420 0 1 {name=l117 lab=clk}
 C {lab_pin.sym} -20 450 0 0 {name=l118 lab=gateinp}
 C {lab_pin.sym} 20 480 0 1 {name=l119 lab=clk}
 C {lab_pin.sym} 20 450 0 1 {name=l120 lab=vssa}
 T {channel released at the clk edge offsets the input charge} 70 405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 450 0 0 {name=M26 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 450 0 0 {name=M26 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 420 0 1 {name=l121 lab=clk}
 C {lab_pin.sym} 380 450 0 0 {name=l122 lab=gaterefn}
 C {lab_pin.sym} 420 480 0 1 {name=l123 lab=clk}
 C {lab_pin.sym} 420 450 0 1 {name=l124 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 450 0 0 {name=M27 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 450 0 0 {name=M27 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 420 0 1 {name=l125 lab=clk}
 C {lab_pin.sym} 780 450 0 0 {name=l126 lab=gaterefp}
 C {lab_pin.sym} 820 480 0 1 {name=l127 lab=clk}
 C {lab_pin.sym} 820 450 0 1 {name=l128 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 450 0 0 {name=M28 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 450 0 0 {name=M28 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 420 0 1 {name=l129 lab=clk}
 C {lab_pin.sym} 1180 450 0 0 {name=l130 lab=gateinn}
 C {lab_pin.sym} 1220 480 0 1 {name=l131 lab=clk}
@@ -208,3 +208,32 @@ C {devices/capa.sym} 2950 200 0 0 {name=Cw4 m=1 value=10f}
 C {lab_pin.sym} 2950 170 0 1 {name=l139 lab=qb}
 C {lab_pin.sym} 2950 230 0 1 {name=l140 lab=vssa}
 T {wire} 2990 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -500 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3920 -470 0 1 {name=l141 lab=q}
+C {lab_pin.sym} 3880 -500 0 0 {name=l142 lab=latchqb}
+C {lab_pin.sym} 3920 -530 0 1 {name=l143 lab=vdda}
+C {lab_pin.sym} 3920 -500 0 1 {name=l144 lab=vdda}
+T {output inverters: the latch sees one small load, the encoder a sharp full-swing edge} 3970 -545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -250 0 0 {name=M30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3920 -280 0 1 {name=l145 lab=q}
+C {lab_pin.sym} 3880 -250 0 0 {name=l146 lab=latchqb}
+C {lab_pin.sym} 3920 -220 0 1 {name=l147 lab=vssa}
+C {lab_pin.sym} 3920 -250 0 1 {name=l148 lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -500 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 4220 -470 0 1 {name=l149 lab=qb}
+C {lab_pin.sym} 4180 -500 0 0 {name=l150 lab=latchq}
+C {lab_pin.sym} 4220 -530 0 1 {name=l151 lab=vdda}
+C {lab_pin.sym} 4220 -500 0 1 {name=l152 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -250 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 4220 -280 0 1 {name=l153 lab=qb}
+C {lab_pin.sym} 4180 -250 0 0 {name=l154 lab=latchq}
+C {lab_pin.sym} 4220 -220 0 1 {name=l155 lab=vssa}
+C {lab_pin.sym} 4220 -250 0 1 {name=l156 lab=vssa}
+C {devices/capa.sym} 3100 200 0 0 {name=Cw5 m=1 value=2f}
+C {lab_pin.sym} 3100 170 0 1 {name=l157 lab=latchq}
+C {lab_pin.sym} 3100 230 0 1 {name=l158 lab=vssa}
+T {wire} 3140 210 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3250 200 0 0 {name=Cw6 m=1 value=2f}
+C {lab_pin.sym} 3250 170 0 1 {name=l159 lab=latchqb}
+C {lab_pin.sym} 3250 230 0 1 {name=l160 lab=vssa}
+T {wire} 3290 210 0 0 0.2 0.2 {}
