@@ -13,27 +13,27 @@ C {iopin.sym} -600 -650 0 0 {name=p6 lab=refp}
 C {iopin.sym} -600 -620 0 0 {name=p7 lab=refn}
 C {iopin.sym} -600 -590 0 0 {name=p8 lab=q}
 C {iopin.sym} -600 -560 0 0 {name=p9 lab=qb}
-C {sg13g2_pr/rppd.sym} -100 150 0 0 {name=R1 w=0.5e-6 l=96e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 150 0 0 {name=R1 w=0.5e-6 l=70e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 120 0 1 {name=l1 lab=inp}
 C {lab_pin.sym} -100 180 0 1 {name=l2 lab=gateinp}
-T {50 kohm: all four gates see the same source} -60 140 0 0 0.2 0.2 {}
+T {36 kohm: with the gate 6.7 ns, the same on all four gates} -60 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -100 300 0 0 {name=C1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 270 0 1 {name=l3 lab=gateinp}
 C {lab_pin.sym} -100 330 0 1 {name=l4 lab=vssa}
 T {75 ff holds the gate during the decision} -60 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 150 0 0 {name=R2 w=0.5e-6 l=96e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 150 0 0 {name=R2 w=0.5e-6 l=70e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 120 0 1 {name=l5 lab=refn}
 C {lab_pin.sym} 300 180 0 1 {name=l6 lab=gaterefn}
 C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=C2 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 270 0 1 {name=l7 lab=gaterefn}
 C {lab_pin.sym} 300 330 0 1 {name=l8 lab=vssa}
-C {sg13g2_pr/rppd.sym} 700 150 0 0 {name=R3 w=0.5e-6 l=96e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 150 0 0 {name=R3 w=0.5e-6 l=70e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 120 0 1 {name=l9 lab=refp}
 C {lab_pin.sym} 700 180 0 1 {name=l10 lab=gaterefp}
 C {sg13g2_pr/cap_cmim.sym} 700 300 0 0 {name=C3 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 270 0 1 {name=l11 lab=gaterefp}
 C {lab_pin.sym} 700 330 0 1 {name=l12 lab=vssa}
-C {sg13g2_pr/rppd.sym} 1100 150 0 0 {name=R4 w=0.5e-6 l=96e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 150 0 0 {name=R4 w=0.5e-6 l=70e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 120 0 1 {name=l13 lab=inn}
 C {lab_pin.sym} 1100 180 0 1 {name=l14 lab=gateinn}
 C {sg13g2_pr/cap_cmim.sym} 1100 300 0 0 {name=C4 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
