@@ -9,8 +9,8 @@ STDCELL_TYP := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.l
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist encoder
-all: netlist encoder
+.PHONY: all netlist encoder layout layout-png extracted
+all: netlist encoder layout extracted
 
 netlist: $(NETLISTS)
 
@@ -30,10 +30,34 @@ build/encoder/encoder.json: rtl/encoder.sv flow/encoder_synth.tcl
 build/encoder/encoder.spice: build/encoder/encoder.json python/spice_netlist.py
 	$(PYTHON) python/spice_netlist.py $< $(STDCELL_SPICE) --top encoder --output $@
 
+# the DAC core, drawn by script from the kit's PCells, which KLayout generates on one thread
+KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
+layout: build/layout/dac_core.gds
+
+build/layout/dac_core.gds: layout/dac_core.py
+	@mkdir -p build/layout
+	$(KLAYOUT) -r $< >build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+
+# Magic's extraction of the core with its fingers merged back into schematic devices,
+# which the whole-loop benches simulate as fast as the schematic
+extracted: build/extracted/dac_core.merged.spice
+
+build/extracted/dac_core.spice: build/layout/dac_core.gds build/xschem/dac_core.spice
+	signoff extract signoff/dac.toml dac_core -D extracted= >build/extract.log 2>&1 || { cat build/extract.log; exit 1; }
+
+build/extracted/dac_core.merged.spice: build/extracted/dac_core.spice python/merge_fingers.py
+	$(PYTHON) python/merge_fingers.py $< --output $@
+
+layout-png: build/layout/dac_core.gds layout/plot_layout.py
+	$(KLAYOUT) -r layout/plot_layout.py
+
 .PHONY: test pytest signoff sim clean
 test: all
 	$(PYTHON) -m pytest -q
-	@status=0; signoff run signoff/cacfilteradc.toml || status=$$?; \
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 pytest:
@@ -50,7 +74,7 @@ clean:
 REVIEW := build/review
 CONFIG := signoff/cacfilteradc.toml
 ALL_CORNERS := tt_1v20_25c,ss_1v08_125c,ss_1v08_m40c,ff_1v32_m40c
-REVIEW_RUNS := step codes ota_swing flash_corners flash_cm flash_tt flash_stiff comparator tone_cpu tone_rs10k f0
+REVIEW_RUNS := step codes ota_swing flash_corners flash_cm flash_tt flash_stiff comparator tone_cpu tone_rs10k f0 crossed
 
 .PHONY: review $(REVIEW_RUNS:%=review-%)
 review: $(REVIEW_RUNS:%=review-%)
@@ -104,3 +128,8 @@ review-tone_rs10k: all
 review-f0: all
 	@mkdir -p $(REVIEW)
 	signoff sim $(CONFIG) f0 --corner tt_1v20_25c --at tone_hz=1.4meg,3meg --at source_r=500,1k,2k --out $(REVIEW)/f0 > $(REVIEW)/f0.log 2>&1
+
+# each block's shortest bench at the crossed corners of review/crossed.toml
+review-crossed: all
+	@mkdir -p $(REVIEW)
+	signoff sim review/crossed.toml ota_loop startup dac_match flash noise --out $(REVIEW)/crossed > $(REVIEW)/crossed.log 2>&1

@@ -72,6 +72,51 @@ and C3 and close a second common-mode loop through the tail. The common-mode
 sense resistors now come out on their own pins (sensep, sensen), tied to the
 outputs a level up, so that a testbench breaks every loop at the outputs.
 
+OTA2 reaches 68.7 MHz in its loop at ss_1v08_125c, against the 75 MHz that the
+architecture budgets for it (the row is 60 MHz). A bias 25 % higher (the bias
+block's MP3 at 20 um) gave 80.9 MHz there with every ota_loop row still met
+(phase margin 65.1 deg or more, common-mode margin 51.1 deg at ff_1v32_m40c),
+but it brings the two OTAs to 1.02 mW at tt_1v20_25c against their 0.96 mW
+budget (0.94 mW now, supply current at the ota_loop operating point), so it was
+not kept. The budget's margin covers the excess delay that a slow inner
+integrator adds to the loop, about 1/(2 pi UGF). In the sampled loop
+calculation with that delay added (``python/loopcalc.py``), an OTA2 at 60 MHz
+instead of 75 MHz moves f0 from 1.427 to 1.437 MHz, Q from 0.659 to 0.657 and
+the 3 MHz attenuation from 13.07 to 12.96 dB, and leaves the 100 kHz gain
+unchanged to 0.001 dB. At 68.7 MHz the figures are 1.431 MHz, 0.658 and
+13.03 dB. The phase margin (71.3 deg) and DC gain (66.0 dB) at that corner keep
+the budget's other two targets, and the whole loop at ss_1v08_125c gives
+-0.047 dB of gain error (table under Bias).
+
+Both OTAs leave the supply ramp at the upper rail at every corner. Their output
+loads are biased 0.2 to 0.4 us before the fold sources, whose reference has its
+cascode gate on vcm, and vcm lags the ramp by 0.2 to 0.3 V while x and the
+summing nodes charge through Rcm. When the fold sources come on, the outputs
+fall within 0.1 us and pull the summing nodes through C2 and C3 below the input
+pair's turn-on, so each OTA then sits at the lower rail until its start-up
+branch and the summing nodes lift it again, 0.5 to 1 us later. In the upper
+state the tail's V_DS rises to 0.4 to 0.6 V and the tail sinks 25 to 30 % more
+through the drain-induced shift, which is more than the 20 uA range of the
+common-mode injection. At ss_1v08_m40c the input pair turns on only 0.1 to
+0.15 V below vcm, and the excursion can repeat once or twice, which sets the
+start-up time there (see DAC and drivers). Four changes were tried on copies of
+the startup deck at ss_1v08_m40c and none was kept:
+
+- a start-up branch four times wider ended the lower state at once in one run,
+  and with the longer hold of the gate-line loops left OTA2 swinging
+  between the rails to the end of the record;
+- a matching branch for the upper state (tail injection once the feedback pair
+  carries 85 % of its tail) left both OTAs oscillating to the end of the 8 us
+  record. Its first run stopped with "timestep too small" at 0.568 us and ran
+  with a 2 ns maximum step;
+- twice the common-mode tail and injection made the common-mode loop unstable
+  (-23 deg at tt_1v20_25c);
+- a vcm divider ten times stiffer, as an experiment, and 1 pF holding the load
+  reference to vdda left the upper excursion as it was.
+
+The fix needs the load reference to follow the fold reference at power-up, or a
+common-mode path with more range than the tail's drain-induced shift.
+
 DAC and drivers
 ---------------
 
@@ -100,6 +145,357 @@ make-before-break margin at ff_1v32_m40c.
 
 The loop amplifiers' offset was about 7 mV at L = 4 um. L = 8 um brings it to
 4 to 9 mV, under 0.05 % of cell current.
+
+Start-up took 4.86 us at ss_1v08_125c. Released 0.3 us after the boost, the
+lead capacitors still held the charge of the slewing lines and left a tail with
+the time constant RZ CZ (1 to 1.5 us) on both gate lines and, through the parked
+cells' P/N difference, on vcm. The hold capacitor is now 1.8 pF, so that hold
+outlasts the boost by 0.7 to 1.4 us and both loops settle on the bare 250 kOhm
+resistors first.
+
+A boost sink of about 30 uA in place of 4.5 uA was tried as well. With the
+source loop sensing loop_p against ib (see below) it brought the source line
+within 2 % in 2.4 us instead of 5.4 us at ss_1v08_125c. With loop_p on vpark it
+drove vbp about 0.1 V below its final value while vpark was still high, and
+start-up took 5.5 us at tt_1v20_25c and 6.0 us at ss_1v08_m40c, so the boost
+was kept as it was. Start-up (startup, schematic, 2026-12-20):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - before (us)
+     - now (us)
+     - source line (us)
+     - sink line (us)
+   * - tt_1v20_25c
+     - 4.15
+     - 3.50
+     - 2.05
+     - 2.55
+   * - ss_1v08_125c
+     - 4.86
+     - 3.93
+     - 3.08
+     - 3.05
+   * - ss_1v08_m40c
+     - 4.50
+     - 4.38
+     - 3.77
+     - 3.54
+   * - ff_1v32_m40c
+     - 3.63
+     - 3.35
+     - 1.75
+     - 2.82
+
+ss_1v08_m40c is set by the OTAs' common-mode excursion (see OTA), not by the
+lines.
+
+The replica sink (MSINKP) has its drain on loop_p, at vpark, while the reference
+diodes sit at V_GS + V_R (0.52 to 0.62 V), so the source replica carries 0.9 %
+more than a reference unit at tt_1v20_25c and 1.4 % more at ff_1v32_m40c. The
+source-line amplifier was given ib in place of vpark as its reference, which put
+the replica sink at the diodes' V_DS and brought the cell currents within
+-0.8 and +1.1 % of nominal at every corner. The whole-loop operating point then
+failed with KLU at tt_1v20_25c (gmin stepping, source stepping and the transient
+operating point), while Sparse found it. The amplifier is back on vpark. The
+lasting fix is in the DAC core: a replica sink whose drain sits at the
+reference diodes' voltage, or a cascode on it.
+
+The sink loop sets every cell's I_P - I_N. REPPN, a copy of the source units on
+vbp, feeds loop_n, and REPN, a copy of the sink units on vbn, is servoed to take
+the same current, so a cell's sink matches its source only as far as REPPN and
+REPN match the cell's own units. With one half unit in each replica (80 um2 of
+gate), I_P - I_N reached 0.345 to 0.413 % in ten seeds (dac_match, schematic),
+against 0.3 %, and most of it was common to the three cells of a seed. Each
+replica is now four full cell units, 40/4 um in four fingers over one unit bar,
+and each replica switch has a cell switch's size (16/0.3 um and 8/0.4 um in
+eight fingers), so that it runs at the cells' current density and drops their
+V_DS. The sink loop carries 27 uA instead of 3.3 uA.
+
+Thirty seeds at tt_1v20_25c with mismatch on one group of devices at a time
+(copies of the dac_match deck, schematic) gave these sigmas of a cell's
+I_P - I_N:
+
+.. list-table::
+   :header-rows: 1
+
+   * - mismatch on
+     - sigma (%)
+   * - the cells' own units
+     - 0.083
+   * - sink-loop replicas, four half units
+     - 0.092
+   * - sink-loop replicas, four full units
+     - 0.061
+   * - loop amplifiers
+     - 0.017
+   * - cell switches
+     - 0.002
+
+The cells' own units set a floor. Taken as normal, these figures give a worst of
+ten seeds above 0.3 % for about two seed sets in five with half units and about
+one in seven with full units, which is why full units were kept.
+
+Worst I_P - I_N of three cells over ten seeds (``signoff sim
+signoff/cacfilteradc.toml dac_match --corner C``, 2026-12-20). Without mismatch
+the extracted core gives +0.030, -0.059, +0.019 and -0.002 %, and the worst
+cell against the mean, the dac_match row, is 0.073, 0.068, 0.075 and 0.077 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - one half unit, schematic (%)
+     - four units, schematic (%)
+     - four units, extracted (%)
+   * - tt_1v20_25c
+     - 0.345
+     - 0.232
+     - 0.274
+   * - ss_1v08_125c
+     - 0.413
+     - 0.254
+     - 0.216
+   * - ss_1v08_m40c
+     - 0.379
+     - 0.219
+     - 0.257
+   * - ff_1v32_m40c
+     - 0.399
+     - 0.207
+     - 0.274
+
+The nominal +0.030 % at tt_1v20_25c is the sink-line amplifier's own offset.
+loop_n sits 4.1 mV above vpark, because the output device of the NMOS mirror
+(MAN8, V_DS 0.53 V) carries 5.7 % more than its diode (MAN7, 0.32 V).
+
+The dac_loops bench (``signoff sim signoff/dac.toml dac_loops``, no row) breaks
+each gate line between dac_bias and the core with a series voltage source and a
+shunt current source, every cell parked and the outputs and vpark held at
+0.55 VDD, and takes the loop gain by double injection. The four-unit replicas
+give the sink loop eight times its former replica gain. With RZN at 62.5 kOhm
+and CZN at 16 pF it kept 43 to 55 deg. Its phase falls steeply above 1 MHz,
+where the loop amplifier's mirror poles lie, so a larger CZN alone gains little
+at a 1 MHz crossover. A sweep of RZN from 25 to 62.5 kOhm and CZN from 24 to
+32 pF chose 35.7 kOhm (0.5 by 70 um) and 27.8 pF (136 um square). The REPPN
+units add 27 % to the gate load of vbp, which left the source loop at 53.7 deg
+at ff_1v32_m40c (extracted), so CZP is now 7.4 pF (70 um square) instead of
+6.0 pF. Phase margin and crossover (dac_loops, 2026-12-20):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - source loop, extracted
+     - sink loop, extracted
+     - source loop, schematic
+     - sink loop, schematic
+   * - tt_1v20_25c
+     - 57.9 deg at 383 kHz
+     - 57.7 deg at 655 kHz
+     - 59.1 deg at 399 kHz
+     - 56.9 deg at 701 kHz
+   * - ss_1v08_125c
+     - 59.7 deg at 237 kHz
+     - 60.7 deg at 394 kHz
+     - 60.7 deg at 246 kHz
+     - 60.6 deg at 418 kHz
+   * - ss_1v08_m40c
+     - 57.7 deg at 454 kHz
+     - 59.5 deg at 844 kHz
+     - 58.8 deg at 473 kHz
+     - 58.0 deg at 906 kHz
+   * - ff_1v32_m40c
+     - 56.1 deg at 516 kHz
+     - 59.1 deg at 977 kHz
+     - 57.4 deg at 539 kHz
+     - 57.4 deg at 1046 kHz
+
+The same bench on the core before the replica change gives 55.3 and 49.9 deg at
+tt_1v20_25c. With the larger replicas the drawn core grew from 35,987 to
+41,814 um2 (``signoff run signoff/dac.toml``, 2026-12-20).
+
+DAC core layout
+---------------
+
+The DAC core (dac_core) is drawn by one KLayout script from the PDK's PCells
+(``make layout``) and signed off on its own in signoff/dac.toml, where it is
+clean in the PDK's KLayout DRC deck, matches its schematic in LVS and runs the
+dac_match row on its capacitance-only extraction. In signoff/cacfilteradc.toml
+it has its layout key, so the tone, dac_match and noise benches simulate the
+extracted core, while the loop amplifiers and the bias block stay schematic.
+
+The core is 223.8 by 160.8 um (35,987 um2). The PMOS source half lies above
+three output straps and the NMOS sink half below them, drawn as the same
+pattern mirrored about the straps. Outward from the straps, each half holds a
+band of control lines, the switch row with its own supply tie, the inner unit
+row, a channel with both rows' gate strips and a supply tie, the outer unit
+row and the stack of rppd bars. ``make layout-png`` draws the picture below.
+
+.. image:: dac_core_layout.png
+   :width: 100%
+
+Unit rows. Every row has a full-size dummy (D) at each end, the cells' units
+in a common-centroid order, and a centre group of three half-size positions
+for the reference and replica units or half-size dummies (d). The inner row
+mirrors the outer row's cell order, so each cell has two units in each row at
+mirrored positions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50
+
+   * - row
+     - order, left to right
+   * - source, outer
+     - D A B C | MREPP d MREPPN | C B A D
+   * - source, inner
+     - D C B A | d d d | A B C D
+   * - sink, inner
+     - D C B A | MREF0 MSINKP MREF1 | A B C D
+   * - sink, outer
+     - D A B C | MREF2 MREPN d | C B A D
+
+Resistor stacks. The rppd bars run horizontally, all in one direction, with a
+dummy bar at each end of the stack: D, A B C A B C, the half units' pairs,
+C B A C B A, D, counted outward from the rows. A half unit's resistor is two
+unit bars in series, placed as a nested pair about the centre of the stack
+(MREPP innermost and MREPPN outside it; MSINKP innermost, then MREPN, MREF0,
+MREF1 and MREF2), so every cell and every pair has its centroid on the
+stack's centre. The schematic was changed to match: each 404 um and 332 um
+bar is two 202 um or 166 um bars in series, which also makes a half unit's
+resistor exactly two unit resistors, heads included.
+
+Wiring. Each unit's source has its own metal4 track over the rows, which
+reaches its bar through a metal3 riser in the channel left of the rows. The
+drains of a cell land on that cell's bus, and each cell bus, vbp and vbn runs
+on metal4 between supply shields. The three switch groups sit under the
+inner row's columns 2, 5 and 8 (cells A, B and C), each fed by one drop from
+its bus. The source switches are ordered up, park, down and the sink switches
+down, park, up, so a switch of one half and the switch of the same cell
+across the straps share one metal3 column and meet their strap at one via:
+outn is reached by the source's up and the sink's down switches, outp by the
+other two, and vpark by both park switches, through the same stubs for every
+cell. The straps are 2 um wide on metal4, outn at +3 um, vpark at 0 and outp
+at -3 um. The control lines end at the left edge as pins, with a line on the
+other supply between them and the straps. The replica drains and loop_p and
+loop_n run on a metal3 spine at the right end, next to the replica switches.
+All dummies are tied to their supply on metal1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 40
+
+   * - ports
+     - pin
+   * - outp, outn, vpark
+     - metal4 straps, left edge
+   * - upp0 to pkn2 (18 controls), vbp, vbn, ib
+     - metal4 lines, left edge
+   * - vdda, vssa
+     - metal3 straps, right edge
+   * - loop_p, loop_n
+     - metal3 spine, right end, between the straps
+
+Checks on the drawn core (``signoff run signoff/dac.toml``, 2026-12-20):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40
+
+   * - check
+     - result
+   * - DRC, PDK KLayout deck with the extra rules
+     - no violation
+   * - LVS against the schematic
+     - 90 devices and 28 ports match
+   * - capacitance-only extraction
+     - 3754 fF of wiring; vbp 290 fF and vbn 282 fF to their supplies,
+       cell buses under 1 fF to each other
+   * - dac_match, ten seeds at tt_1v20_25c, extracted
+     - worst cell 0.0942 % (sample 3), limit 0.15 %
+
+The same ten seeds on the schematic give 0.0749 % (sample 7, ``signoff sim
+signoff/cacfilteradc.toml dac_match --schematic``). The extracted netlist
+numbers its devices differently, so each seed draws another mismatch; without
+mismatch both give 27.744 uA per cell and an imbalance of 0.0314 %. The
+noise bench on the extracted core (``signoff sim signoff/cacfilteradc.toml
+noise``, four corners) gives the same zero-code figures as the schematic to
+five digits, 3.7292, 4.7893, 3.2804 and 3.0312 nA at tt_1v20_25c,
+ss_1v08_125c, ss_1v08_m40c and ff_1v32_m40c, and with three cells steered
+14.024 nA against 13.991 nA at tt_1v20_25c.
+
+The whole loop converting the tone at tt_1v20_25c was run four ways
+(``signoff sim signoff/cacfilteradc.toml tone``, 2026-12-20). "Lead settings"
+is a copy of the tone deck with gear integration, KLU and a 0.5 ns maximum
+step (kit notes); the committed deck uses damped trapezoidal integration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 36 12
+
+   * - core
+     - deck
+     - result
+     - CPU
+   * - extracted
+     - lead settings
+     - gain error -0.3504 dB, 1.2652 mW
+     - 3492 s
+   * - schematic
+     - committed
+     - gain error -0.3518 dB, 1.2662 mW
+     - 2124 s
+   * - extracted
+     - committed
+     - "timestep too small" at 5.329 us (node clk_b), 1 ns after a rising
+       edge of the clock source
+     - 1347 s
+   * - schematic
+     - lead settings
+     - "timestep too small" at 7.362 us (node inn), 2.8 ns after a rising
+       edge of the clock source
+     - 1898 s
+
+The two runs that went through used different integration, and the extracted
+core's gain error lies 0.0014 dB above the schematic's. Both stops land 1 to
+3 ns after a rising edge of the clock source, as the whole loop's known stop
+does (the design review, R3-1), whose cause is not found and which moves with
+any change of the netlist. With the layout key in place, the committed tone
+deck therefore gives no tt_1v20_25c figure until that stop is settled.
+
+The extracted core costs CPU time because Magic extracts every finger as a
+transistor of its own: 299 transistors against the schematic's 52, of which
+42 are fingers of dummies. The first 1.5 us of the same tone took 449 s of
+CPU with the extracted core, 449 s with its wiring capacitors removed and
+344 s with the schematic core (one ngspice thread, by hand on copies of the
+decks, 2026-12-20). The tone's 30 min budget and its 60 min limit are therefore at risk
+with the extracted core at every corner.
+
+Failures met while the core was drawn:
+
+- The first DRC run found pSD.b (120) and EXTB.b (80) between the rppd bars,
+  which stood 0.4 um apart, so that their pSD and EXTBlock came 0.04 um apart,
+  neither merged nor spaced. The bars are now 0.34 um apart, and their pSD,
+  SalBlock and EXTBlock merge.
+- The same run found Cnt.d (9) on the NMOS switch gate strips: the contact row
+  started at one end of the strip and its last contact came 0.05 um from the
+  end of the poly. Contact rows are now centred on the strip.
+- Metal2 to metal4 and their vias were off the 5 nm grid (124 to 728
+  markers), because stubs were placed at fractions of a device width. Stub
+  positions are rounded to 10 nm.
+- M3.b and V3.b (3 each) at the straps: the source and sink switches, of
+  different widths, were centred in the same pitch, so the drain stubs of a
+  cell's source up switch and sink down switch landed 0.4 um apart on the
+  same strap. Both halves now start their switches at one offset, and the two
+  stubs share a column.
+- The first extraction showed 23 fF between neighbouring cell buses (cell B
+  coupled to both others) and 10 fF from a replica track to cell A's bus.
+  Supply shields now separate every bus, which leaves under 1 fF between
+  cell buses. Each cell bus keeps 13.5 to 14.0 fF to vbp, which the shields
+  did not change and which is alike for the three cells.
 
 Flash
 -----
@@ -136,13 +532,82 @@ V_DS differed. Long L and a diode in strong inversion bring it to 4 % or less.
 Bias
 ----
 
-The bias outputs read about 10.3 uA at tt_1v20_25c for 10 uA in, which makes
-the DAC cells 27.55 uA against 26.7 uA and the passband gain about 0.35 dB low.
-The error is the NMOS input mirror's: its diode sits at 0.41 V and its output at
-0.61 V, and the drain-induced shift of the kit's NMOS at L = 4 um moves the
-current by about 2.4 %. L = 16 um was tried and did not help, because the shift
-comes from V_DS and not from channel-length modulation alone; L = 4 um was kept.
-A cascoded input mirror is the fix when the gain budget needs the 0.35 dB.
+The input mirror is self-cascoded. An 18.7 kOhm rppd between the ibias pin and
+the mirror gates sets the gates of two L = 1 um cascodes, so the diode and the
+output see the same V_DS (0.19 to 0.27 V over the corners) whatever pgate does.
+It costs no current. The output cascode keeps 0.19 V of V_DS at ss_1v08_125c,
+and the ibias pin sits at 0.55 to 0.67 V.
+
+The plain mirror read high because its diode sat at 0.41 to 0.49 V and its
+output at pgate (0.44 to 0.77 V), and the drain-induced shift of the kit's NMOS
+at L = 4 um moves the current by several percent over that span. L = 16 um had
+not helped. Mirror ratio (output over diode, operating point of the dac_match
+deck), nominal cell current (``signoff sim signoff/cacfilteradc.toml dac_match
+--samples 0``) and the whole loop's gain error (the tone deck with gear, KLU and
+a 0.5 ns maximum step), all on the schematic of 2026-12-20:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - plain mirror
+     - self-cascoded
+     - cell current before (uA)
+     - now (uA)
+     - gain error before (dB)
+     - now (dB)
+   * - tt_1v20_25c
+     - 1.029
+     - 1.004
+     - 27.73
+     - 27.09
+     - -0.346
+     - -0.138
+   * - ss_1v08_125c
+     - 0.996
+     - 1.000
+     - 26.65
+     - 26.74
+     - -0.028
+     - -0.047
+   * - ss_1v08_m40c
+     - 0.991
+     - 1.000
+     - 26.18
+     - 26.41
+     - +0.135
+     - +0.063
+   * - ff_1v32_m40c
+     - 1.073
+     - 1.005
+     - 29.18
+     - 27.42
+     - -0.779
+     - -0.243
+
+The nominal cell is 26.67 uA. The tone runs were made before the mirror devices
+grew to 8/8 um (below), whose cell currents differ from the final ones by 0.15 %
+or less, under 0.013 dB. What remains is the PMOS output mirror (ib_dac at 0.52
+to 0.62 V against pgate, -0.6 to +0.7 %) and the replica sink of the DAC core
+(see DAC and drivers). The OTA bias moves with the mirror, 2.5 % less at
+tt_1v20_25c and 6 % less at ff_1v32_m40c, and every ota_loop row is still met
+(OTA1 phase margin 60.4 deg at ff_1v32_m40c).
+
+With the cells steered, the DAC's noise comes from its bias chain, because every
+steered cell copies the same gate lines: 4.42 nA at code 1 and 13.24 nA at code 3
+(noise bench, tt_1v20_25c), three times, not the square root of three. The
+.noise contributions at code 3 put 74 % of the power in the four mirror devices
+of this block (MN1, MN2, MP1 and MP4, 5.6 to 5.7 nA each, 63 to 81 % flicker),
+16 % in the replica chain of the source line (the replica sink's and the source
+replica's rppd and the source replica), and the rest in the sink loop's replicas
+and the reference diodes. The NMOS pair is
+now 8/8 um in place of 4/4 um, with the cascode resistor raised from 15.6 to
+18.7 kOhm so that its V_DS stays the same, and the input-referred noise at
+code 3 falls from 13.75 to 12.28 nA at tt_1v20_25c and from 14.39 to 13.42 nA
+at ss_1v08_125c (the zero-code row is unchanged). PMOS mirror devices of 32/8 um
+as well gave 10.21 nA of DAC noise at code 3, but their gate load on pgate
+slowed the bias line and start-up at ss_1v08_m40c went from 4.38 to 4.60 us, so
+they were not kept. The replica chain's resistors are the DAC core's.
 
 Benches
 -------
