@@ -43,15 +43,8 @@ cload5 therm_5 0 20f
 + v(xdut.v1p)={0.55*vdd} v(xdut.v1n)={0.55*vdd} v(xdut.s2p)={0.55*vdd} v(xdut.s2n)={0.55*vdd}
 + v(xdut.v2p)={0.55*vdd} v(xdut.v2n)={0.55*vdd}
 
-* the flash latches hold the decision for v2 = 0, comparators below zero high
-.nodeset v(xdut.therm_raw_0)={vdd} v(xdut.therm_raw_1)={vdd} v(xdut.therm_raw_2)={vdd}
-+ v(xdut.therm_raw_3)=0 v(xdut.therm_raw_4)=0 v(xdut.therm_raw_5)=0
-+ v(xdut.xflash.qb0)=0 v(xdut.xflash.qb1)=0 v(xdut.xflash.qb2)=0
-+ v(xdut.xflash.qb3)={vdd} v(xdut.xflash.qb4)={vdd} v(xdut.xflash.qb5)={vdd}
-+ v(xdut.xflash.xcmp0.latchq)={vdd} v(xdut.xflash.xcmp1.latchq)={vdd} v(xdut.xflash.xcmp2.latchq)={vdd}
-+ v(xdut.xflash.xcmp3.latchq)=0 v(xdut.xflash.xcmp4.latchq)=0 v(xdut.xflash.xcmp5.latchq)=0
-+ v(xdut.xflash.xcmp0.latchqb)=0 v(xdut.xflash.xcmp1.latchqb)=0 v(xdut.xflash.xcmp2.latchqb)=0
-+ v(xdut.xflash.xcmp3.latchqb)={vdd} v(xdut.xflash.xcmp4.latchqb)={vdd} v(xdut.xflash.xcmp5.latchqb)={vdd}
+* no guesses for the flash latches or the encoder: with them, the operating point
+* failed at tt_1v20_25c and ss_1v08_125c (Design notes, Benches)
 
 * integration: a Newton step that diverges leaves NaN in the solution that the
 * kit's OSDI devices restart from, so no smaller step converges and the run stops

@@ -7,6 +7,10 @@ cacfilteradc DC step: polarity of both integrators and the mean code (the deck's
 
 .control
 set num_threads=1
+
+* operating point by a pseudo-transient of 1 ns steps, because gmin and source
+* stepping with KLU fail at some corners (Design notes, Benches)
+optran 0 0 0 1n 1u 0
 set wr_singlescale
 set wr_vecnames
 tran 3.90625n 4u 0 0.5n

@@ -8,6 +8,10 @@ cacfilteradc whole loop converting a 60 uA peak 100 kHz tone
 
 .control
 set num_threads=1
+
+* operating point by a pseudo-transient of 1 ns steps, because gmin and source
+* stepping with KLU fail at some corners (Design notes, Benches)
+optran 0 0 0 1n 1u 0
 set wr_singlescale
 set wr_vecnames
 tran 3.90625n 12u 0 0.5n

@@ -517,14 +517,58 @@ pair, which is referred to the input with a gain near one, and from the low
 reference device, which barely conducts at the outer thresholds. Inputs of
 4/1 um and latch NMOS of 8/0.3 um give 5.3 to 6.5 mV.
 
-At ss_1v08_m40c the outer thresholds follow the common mode of v2 against the
-ladder's centre: with the ramp's common mode 10 mV above the ladder, the
-outer errors are +24.6 and -22.6 mV, 10 mV below it -13.4 and +15.4 mV
-(``make review-flash_cm``, no mismatch). The low reference device of an outer
-comparator is near weak inversion there, so the pair's balance moves with the
-common mode. Not fixed yet: the outer comparators need more V_GS margin at the
-lowest tap (longer L or a lower ladder centre) before the 20 mV row can hold at
-that corner with a common-mode error.
+At ss_1v08_m40c the outer thresholds followed the common mode of v2 against the
+ladder's centre: with the ramp's common mode 10 mV above the ladder, the outer
+errors were +24.6 and -22.6 mV, 10 mV below it -13.4 and +15.4 mV (``make
+review-flash_cm``, no mismatch). The low reference device of an outer comparator
+was near weak inversion there, so the pair's balance moved with the common mode.
+The four input devices are now 2/4 um in place of 4/1 um: the longer channel has
+the lower threshold in this process, which gives the low reference device
+V_GS margin at the lowest tap, and the area for matching stays the same. With
+the longer devices' gate capacitance the gate filters were at 50 kOhm too slow,
+so they are now 36 kOhm (rppd 0.5 by 70 um) with 7 by 7 um MIM, again about
+6.7 ns. With the intermediate 49 kOhm filters, ``make review-flash_cm`` gave a
+worst error of 7.4 mV at -10 mV and 16.6 mV at +10 mV.
+
+The SR latch's outputs drove the encoder's gates directly, from 0.3 um NMOS and
+a 0.6 um PMOS stack at L = 0.13 um, and at ss_1v08_m40c took about 0.45 ns from
+0.4 to 0.95 V. The latch now drives only a pair of inverters (1/0.13 um PMOS,
+0.5/0.13 um NMOS), and these drive the encoder, so the latch sees one small
+load and the encoder a full-swing edge.
+
+The comparator bench (``signoff sim signoff/cacfilteradc.toml comparator``, no
+row) clocks the +60 mV comparator, loaded as in the encoder, from the top level's
+clock buffers. It finds the threshold from both sides by bisection on a clocked
+decision, then steps v2 from 5 mV beyond the threshold to 100 uV past it and
+takes the time from the comparator clock's rising edge to the output's 90 %
+point. Delay at the 100 uV step, worst of both directions (schematic,
+2026-12-20):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - before the change (ns)
+     - now (ns)
+     - at a 30 mV step now (ns)
+   * - tt_1v20_25c
+     - 1.75
+     - 2.71
+     - 1.43
+   * - ss_1v08_125c
+     - not run
+     - 4.78
+     - 2.54
+   * - ss_1v08_m40c
+     - 2.48
+     - 3.68
+     - 2.19
+
+The run at ff_1v32_m40c did not finish within the bench's 30 min time-out and
+gave no figure; its cause was not looked for, as the criterion of the
+architecture's Timing section is at ss_1v08_m40c. The bench's tolerances
+(reltol 1e-5, charge tolerance 1e-16) make it slow. The delay stays under half a
+clock period (15.6 ns), where the encoder registers the decision.
 
 The ladder's mirrors lost up to 6 % of current because the diode and output
 V_DS differed. Long L and a diode in strong inversion bring it to 4 % or less.
@@ -624,11 +668,10 @@ printed no figure at all at that corner. The swing runs (DR-7) are now the
 separate bench ota_swing, which ``make review-ota_swing`` runs at the four
 corners.
 
-The whole-loop decks (tone, step, f0) stop now and then with "timestep too
-small" at a clock edge of the comparators, naming the first free node (ibias or
-inn) as the trouble node. The same deck fails at the same instant each time it
-is run. On the current netlist, with one option changed at a time (signoff sim
-tone, 2026-12-20, schematic):
+The whole-loop decks (tone, step, f0) stopped now and then with "timestep too
+small" at a rising clock edge of the comparators, and the same deck stopped at
+the same instant each time it was run. With one option changed at a time
+(signoff sim tone, schematic, 2026-12-20):
 
 - plain trapezoidal: tt_1v20_25c stopped at 1.454 us;
 - trapezoidal with xmu = 0.45: tt_1v20_25c ran through (43 min of CPU),
@@ -640,13 +683,57 @@ tone, 2026-12-20, schematic):
   stopped at 11.33 us;
 - gear with reltol = 5e-4: ss_1v08_m40c stopped at 1.453 us.
 
-Short runs at ff_1v32_m40c looked for the cause: gear with reltol = 1e-4 stops
-at 0.14 us, and still does with cshunt = 1e-17; with gear alone and without the
-comparators' dummy devices the run stopped at 1.453 us; a sine clock in place of
-the pulse source made the runs stop earlier (0.03 to 0.06 us). The cause is not
-found. The decks keep damped trapezoidal integration, which runs
-through at tt_1v20_25c in the least CPU time; the corners where the tone run
-stops stand on the pending list under the gain row.
+The smallest deck that stops the same way is the flash with the encoder as its
+load, driven through 2 kOhm per side by a 1.37 MHz sine of 0.4 V differential,
+with the top level's clock buffers, at ss_1v08_m40c. The encoder alone with
+random inputs also stops, so the analog blocks are not needed for it. Run for
+20 us with one setting changed at a time (schematic, earlier comparator): gear
+stopped at 0.484 us, trapezoidal with xmu = 0.45 at 3.018 us, gear with KLU and
+a 1 ns maximum step at 2.549 us, gear with KLU and a 0.5 ns maximum step at
+5.112 us; the encoder alone with gear stopped at 8.844 us. Without the encoder
+the flash ran through 5 us with gear.
+
+A trace of every Newton iteration of a failing step (a wrapper around the kit's
+compiled PSP and resistor models that recorded the voltages each device was
+evaluated at, used only for this diagnosis) showed the same thing in every stop.
+One iteration set diverged: node voltages grew to tens and then hundreds of
+volts within a few iterations and ended as NaN. ngspice then cut the step by
+eight and tried again, but the kit's OSDI devices start the new attempt from the
+last iterate of the failed one, not from the last accepted time point, so every
+later attempt starts from NaN and no step size converges. The node named in the
+message is only the first node that holds NaN. Two kinds of step diverged:
+
+- At a rising edge of the clock source, ngspice now and then loses the
+  breakpoint at the end of the 100 ps edge. The next step is then a tenth of
+  the maximum step (390 ps with the 3.9 ns default), and the whole clock tree
+  and all six comparators switch within one step. The PSP model has no voltage
+  limiting, so Newton overshoots stage after stage (clk_b at -2 V, the sense
+  nodes at -12 V and an encoder input at -722 V in a stop at 484.375 ns). These
+  are the stops exactly on the breakpoint.
+- A step chosen by the truncation-error control just before a fast edge inside
+  a cell: a step of 250 ps diverged at the floating stack node of an encoder
+  flip-flop, 3.2 ns after a clock edge, while its master latch followed its
+  input. These are the stops 1 to 3 ns after the edge.
+
+The cause lies in the simulator and the compiled models, not in the circuit, so
+it is met in the deck settings. Every whole-loop tran line gives a 0.5 ns
+maximum step, which keeps a lost breakpoint's step at 50 ps, and the decks use
+gear integration, which does not ring at the edges, with KLU, which halves the
+CPU time. This is a bound on the step and not a cure: the stress deck above
+still stops with it, at 5.1 us of 20 after 14 min of CPU. With a charge
+tolerance of 1e-16 as well it ran 69 min of CPU without a stop and was ended
+there, with its progress unrecorded, so that setting was not kept. The runs that count, the tone at four corners, the step, the six f0 runs
+and ten flash samples, run through (Benches and CPU in the design review
+record).
+
+With the comparators' output inverters, the operating point failed at
+tt_1v20_25c with the latch nodes given as nodesets (gmin stepping, source
+stepping and the transient operating point), and at ss_1v08_125c with only the
+comparator outputs given. Without them, gmin stepping found it at all four
+corners on that netlist, but after the replica change it failed again at
+ss_1v08_m40c. The decks now skip gmin and source stepping and find the operating
+point with ngspice's pseudo-transient of 1 ns steps over 1 us (``optran 0 0 0 1n
+1u 0``), which took about a minute at all four corners.
 
 The first step deck ran both signs in one ngspice session: its file name
 ``step_$sign.txt`` was read as the variable ``sign.txt`` and nothing was
