@@ -21,6 +21,51 @@ A biquad with a free delay fits a low-Q response almost as well with more delay
 and a higher f0, so at Rs = 500 Ohm the fitted f0 read 1.63 MHz. The report now
 fits the delay once at the nominal source and keeps it for the other sources.
 
+Transistor tones at 1.4 and 3 MHz with Rs of 0.5, 1 and 2 kOhm (``make
+review-f0``, tt_1v20_25c, extracted DAC core, 2026-12-20) all ran through. A
+biquad with a shared f0 and delay and one Q a source does not fit them: the
+least-squares fit ran to the edge of its delay range. The magnitudes were
+compared with the sampled loop calculation instead, with the transistors' own
+passband gain error (-0.35 dB) taken out:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rs
+     - 1.4 MHz, transistors (dB)
+     - 1.4 MHz, calculation (dB)
+     - 3 MHz, transistors (dB)
+     - 3 MHz, calculation (dB)
+   * - 500 Ohm
+     - -9.75
+     - -9.46
+     - -16.08
+     - -16.12
+   * - 1 kOhm
+     - -3.51
+     - -3.54
+     - -9.81
+     - -13.50
+   * - 2 kOhm
+     - +1.81
+     - +1.95
+     - -10.55
+     - -12.55
+
+At 1.4 MHz, where the magnitude moves most with f0, the transistors agree with
+the calculation within 0.3 dB at every source, while a 5 % change of C1 and C2
+in the calculation moves these points by 0.5 to 1.1 dB. f0 therefore sits at the
+calculation's 1.39 MHz within about 3 %, inside the 5 % that the specification
+allows, and C1 and C2 were left as they are. The two-point fit of 1.53 MHz at
+1 kOhm came from the phase, which carries a measurement offset and the excess
+delay below, not from f0.
+
+At 3 MHz the transistors attenuate up to 3.3 dB less than the calculation. Ten
+nanoseconds more loop delay in the calculation brings the 3 MHz points within
+2.2 dB and keeps the 1.4 MHz points within 0.75 dB, so the loop has excess delay
+that the calculation lacks (comparator regeneration, the OTAs' own poles and the
+DAC's settling are candidates). It is not placed yet.
+
 OTA
 ---
 

@@ -181,20 +181,17 @@ on a clean clone (``signoff run signoff/cacfilteradc.toml``) of 2026-12-20.
        compared with 1.4 MHz and with the model.
      - bench f0 and ``make review-f0`` (tones at 1.4 and 3 MHz, Rs 0.5, 1 and
        2 kOhm).
-     - ``make review-f0`` at tt_1v20_25c (2026-12-20), response of the
-       reconstructed codes: Rs 1 kOhm: -3.87 dB, -123.4 deg at 1.4 MHz and
-       -11.10 dB, 163.2 deg at 3 MHz; Rs 500 Ohm: -10.06 dB, -117.2 deg at
-       1.4 MHz. Three runs (500 Ohm at 3 MHz, 2 kOhm at both) stopped with
-       "timestep too small". A second-order low-pass with a pure delay,
-       fitted to the two 1 kOhm points on a grid (a one-off calculation, not
-       part of the bench, residual about 15 %), gives f0 about 1.53 MHz, Q
-       0.61 and 71 ns; the loop
-       calculation gives 1.39 MHz, 0.667 and -13.5 dB at 3 MHz. The magnitude
-       at 1.4 MHz follows Q (0.64 at 1 kOhm, 0.31 at 500 Ohm against 0.667 and
-       0.330 calculated) while its phase moves 6 deg, as an Rs-independent f0
-       would. Still open and on the pending list: f0 about 10 % above the
-       calculation, the missing 2 kOhm runs, and the comparison with the
-       model.
+     - ``make review-f0`` at tt_1v20_25c (2026-12-20, extracted DAC core),
+       all six runs ran through. Response of the reconstructed codes at 1.4
+       and 3 MHz: Rs 500 Ohm -10.10 and -16.43 dB, 1 kOhm -3.86 and -10.16 dB,
+       2 kOhm +1.46 and -10.90 dB. Against the loop calculation, with the
+       passband gain error taken out, the 1.4 MHz points agree within 0.3 dB,
+       which places f0 within about 3 % of the calculated 1.39 MHz (met, no
+       change to C1 and C2; design notes, Loop coefficients). At 3 MHz the
+       transistors attenuate up to 3.3 dB less than the calculation (10.2
+       against 13.5 dB at 1 kOhm), which points to about 10 ns of excess loop
+       delay not yet placed. The comparison with the model is not built (on
+       the pending list).
    * - R3-1
      - high
      - The whole-loop transient stopped with "timestep too small" at a rising
