@@ -114,8 +114,144 @@ the startup deck at ss_1v08_m40c and none was kept:
 - a vcm divider ten times stiffer, as an experiment, and 1 pF holding the load
   reference to vdda left the upper excursion as it was.
 
-The fix needs the load reference to follow the fold reference at power-up, or a
-common-mode path with more range than the tail's drain-induced shift.
+The late settling of x and of both output common modes came from vcm, not from
+the OTAs (see Bias). With vcm buffered and the start-up branch unchanged, every
+corner settled within 4.13 us, but the OTAs met the stiffer vcm differently. At
+fs_1v08_m40c OTA2 left the lower rail, overshot to the upper rail and swung
+between the rails with a period near 0.2 us, until 4.13 us without the 100 kOhm
+resistor of the vcm block and to the end of the 8 us record with it. Changes
+tried at fs_1v08_m40c on copies of the startup deck (schematic, 2026-12-20),
+with the buffered vcm and that resistor:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - fs_1v08_m40c (us)
+     - ss_1v08_m40c (us)
+   * - none (MN15 1/0.5 um)
+     - not settled
+     - 3.32 (without the resistor)
+   * - NMOS followers from lowcm onto both inputs, 1/0.5 um
+     - 4.19
+     - not run
+   * - start-up threshold MN14 at 19 um instead of 18 um
+     - 2.98
+     - not run
+   * - MN15 at 0.5/1 um
+     - 3.09
+     - not settled
+   * - MN15 at 1/1 um
+     - 2.77
+     - 3.45
+
+The followers lift the summing nodes while the output common mode is low, and
+left the cycle in place. A threshold of 19 um sits 5 % below the full current
+of MP10, which leaves little room for the mismatch of that mirror, so it was
+not kept. With the
+pull-down four times weaker, OTA1 at ss_1v08_m40c took so long to leave the
+lower rail that it overshot to the upper one, and it cycled between them with a
+period near 1.5 us to the end of the record. MN15 is now 1/1 um, half its former
+strength. At fs_1v08_m40c and ss_1v08_m40c each OTA then leaves each rail
+once. The upper state itself is still
+there, and removing it needs the load reference to follow the fold reference at
+power-up, or a common-mode path with more range than the tail's drain-induced
+shift.
+
+Before the four-unit sink-loop replicas, the startup deck stopped with
+"timestep too small" at 0.469 us at ss_1v32_m40c, naming inp. At that instant
+vdda is at 0.62 V and the six comparator outputs, which rise with the supply,
+cross the threshold of the encoder's input inverters, so that most encoder
+gates switch within one step. Copies of the deck cut to 0.5 us with the same
+maximum step (3.9 ns) ran through with KLU, with reltol = 1e-4, without the
+encoder, without either DAC, without the OTAs, and as the encoder alone driven
+by the recorded comparator outputs. The flash, encoder, bias and vcm alone,
+with the integrators replaced by their resistive loads, followed the same
+waveforms to 0.5 us and ran through as well. No smaller deck shows the stop,
+so it is a failure of the step control on the whole netlist at that switching
+instant, not a fault of one block. The merged netlist runs through at
+ss_1v32_m40c (3.61 us with the divider, 3.04 us now).
+
+Start-up with the divider and with the buffered vcm and MN15 at 1/1 um
+(``signoff sim signoff/cacfilteradc.toml startup`` for the first four corners,
+``signoff sim review/crossed.toml startup`` for the others, schematic,
+2026-12-20). The slowest of x and the OTA output common modes is 3.52 us at
+ss_1v08_125c, and the sink line, which is the DAC's, sets 4.59 us at
+ff_1v08_125c:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - divider (us)
+     - slowest
+     - buffered (us)
+     - slowest
+   * - tt_1v20_25c
+     - 3.26
+     - x_cm
+     - 2.72
+     - sink line
+   * - ss_1v08_125c
+     - 4.32
+     - x_cm
+     - 3.52
+     - x_cm
+   * - ss_1v08_m40c
+     - 4.18
+     - sink line
+     - 3.45
+     - x_cm
+   * - ff_1v32_m40c
+     - 3.15
+     - x_cm
+     - 2.26
+     - x_cm
+   * - sf_1v08_m40c
+     - 3.12
+     - v2_cm
+     - 3.09
+     - x_cm
+   * - sf_1v08_125c
+     - 3.81
+     - x_cm
+     - 3.11
+     - x_cm
+   * - fs_1v08_m40c
+     - 3.48
+     - x_cm
+     - 2.77
+     - x_cm
+   * - fs_1v08_125c
+     - 3.68
+     - sink line
+     - 3.07
+     - sink line
+   * - ff_1v08_125c
+     - 5.40
+     - x_cm
+     - 4.59
+     - sink line
+   * - ss_1v32_m40c
+     - 3.61
+     - x_cm
+     - 3.04
+     - x_cm
+   * - ff_1v32_m40c_wcs
+     - 3.51
+     - x_cm
+     - 2.51
+     - x_cm
+   * - ss_1v08_125c_bcs
+     - 3.79
+     - x_cm
+     - 3.12
+     - x_cm
+   * - ss_1v08_m40c_bcs
+     - 3.42
+     - v2_cm
+     - 3.04
+     - sink line
 
 DAC and drivers
 ---------------
@@ -608,6 +744,66 @@ at ss_1v08_125c (the zero-code row is unchanged). PMOS mirror devices of 32/8 um
 as well gave 10.21 nA of DAC noise at code 3, but their gate load on pgate
 slowed the bias line and start-up at ss_1v08_m40c went from 4.38 to 4.60 us, so
 they were not kept. The replica chain's resistors are the DAC core's.
+
+vcm was an rppd divider with 15 kOhm at its tap and 10 pF of MIM. The same node
+is the DAC's park node, so it takes the parked cells' source current and
+returns their sink current, and until both gate lines have settled the
+difference flows into the divider. In the startup deck at ff_1v08_125c, with
+vcm fed from an ideal 0.55 VDD source through 500 Ohm in place of the divider,
+that source delivered up to 75 uA during the ramp, 4 uA from 3 to 4 us and
+0.5 uA at 8 us. Through the divider this held vcm 10 to 30 mV low until the sink
+line had settled, and x (through Rcm) and both OTA output common modes (through
+their common-mode references) followed it. With the ideal source behind
+500 Ohm, 3 kOhm and 8 kOhm, x settled in 2.32, 2.62 and 4.89 us, against
+5.57 us with the divider. These were copies of the startup deck on the netlist
+before the four-unit sink-loop replicas (schematic, 2026-12-20).
+
+vcm is now driven by a buffer, and the divider (twenty units of 46 squares,
+4.3 uA at 1.2 V) only sets its reference, ref. An NMOS pair compares ref with
+vcm, and its diode loads are mirrored eight times into a PMOS source and,
+through an NMOS mirror, an NMOS sink, which drive vcm push-pull. The 10 pF MIM
+is the dominant pole. A 100 kOhm rppd from ref to vcm gives vcm a DC path while
+the buffer is off. Without it, gmin and source stepping failed in the ota_loop
+deck at ss_1v08_m40c and ff_1v32_m40c, and each operating point came from a
+transient, several minutes of CPU per corner. Because ref is not decoupled, the
+same resistor raises the output impedance by about half. With diode loads of
+2/2 um the pair's drains sat 50 mV above its tail at ff_1v08_125c, and the
+output impedance rose to 4.5 kOhm, so the loads are 4/1 um.
+
+The buffer alone, loaded with the two gate-line compensation branches (their
+resistors to vcm, their capacitors to ground), on the schematic of 2026-12-20:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vcm - ref (mV)
+     - supply current (uA)
+     - output impedance at 100 kHz (kOhm)
+   * - tt_1v20_25c
+     - -4.2
+     - 70.0
+     - 1.74
+   * - ss_1v08_125c
+     - -3.9
+     - 55.0
+     - 2.77
+   * - ss_1v08_m40c
+     - -2.6
+     - 49.1
+     - 1.85
+   * - ff_1v32_m40c
+     - -4.7
+     - 91.5
+     - 1.14
+   * - ff_1v08_125c
+     - -4.8
+     - 73.6
+     - 2.20
+
+The divider alone drew 20 uA at tt_1v20_25c, so the block adds 50 uA (60 uW).
+Without the 100 kOhm resistor, a 20 uA load step settled with one overshoot of
+about 20 % at ff_1v32_m40c. The offset of vcm in mismatch was not run.
 
 Benches
 -------

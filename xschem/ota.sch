@@ -266,14 +266,15 @@ C {lab_pin.sym} 4480 0 0 0 {name=l136 lab=ib}
 C {lab_pin.sym} 4520 30 0 0 {name=l137 lab=vssa}
 C {lab_pin.sym} 4520 0 0 0 {name=l138 lab=vssa}
 T {9 uA threshold} 4540 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 0 0 0 {name=MN15p w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 0 0 0 {name=MN15p w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 4820 -30 0 0 {name=l139 lab=firstp}
 C {lab_pin.sym} 4780 0 0 0 {name=l140 lab=lowcm}
 C {lab_pin.sym} 4820 30 0 0 {name=l141 lab=vssa}
 C {lab_pin.sym} 4820 0 0 0 {name=l142 lab=vssa}
 T {off in normal operation} 4840 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5100 0 0 0 {name=MN15n w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+T {l = 1 um: at 1/0.5 um OTA2 overshot to the upper rail and stayed in a limit cycle at fs_1v08_m40c, at 0.5/1 um OTA1 did at ss_1v08_m40c} 4840 75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 0 0 0 {name=MN15n w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 5120 -30 0 0 {name=l143 lab=firstn}
 C {lab_pin.sym} 5080 0 0 0 {name=l144 lab=lowcm}
