@@ -805,6 +805,25 @@ The divider alone drew 20 uA at tt_1v20_25c, so the block adds 50 uA (60 uW).
 Without the 100 kOhm resistor, a 20 uA load step settled with one overshoot of
 about 20 % at ff_1v32_m40c. The offset of vcm in mismatch was not run.
 
+With the buffer and MN15 at 1/1 um, every ota_loop row is still met at the four
+locked corners. The tightest are OTA1's phase margin (60.5 deg) and OTA2's
+common-mode margin (52.8 deg) at ff_1v32_m40c, and OTA2's unity-gain frequency
+(68.8 MHz) at ss_1v08_125c. The noise estimate at zero code is 3.02 to 4.79 nA
+(``signoff sim signoff/cacfilteradc.toml ota_loop`` and ``noise``, schematic,
+2026-12-20). The whole loop's power was not rerun.
+
+At the crossed corners (``signoff sim review/crossed.toml ota_loop``, same day)
+eight of nine keep every row, the tightest being the phase margins at
+ss_1v08_125c_bcs (56.1 deg for OTA1, 56.6 deg for OTA2, as with the divider).
+At ss_1v32_m40c the deck finds no operating point for its first analysis:
+dynamic and true gmin stepping and source stepping fail, and the transient
+operating point stops with "timestep too small". The same deck cut to one
+operating point converges by source stepping when the buffer's internal nodes
+(ref, d1, d2, d3, tail) get starting guesses, but ngspice rejected those
+nodesets written at the level of the fixture, so the deck was not changed. The
+operating point of the whole core with the buffer stays less robust than with
+the divider, and this corner is still short.
+
 Benches
 -------
 
