@@ -43,13 +43,14 @@ cload5 therm_5 0 20f
 + v(xdut.v1p)={0.55*vdd} v(xdut.v1n)={0.55*vdd} v(xdut.s2p)={0.55*vdd} v(xdut.s2n)={0.55*vdd}
 + v(xdut.v2p)={0.55*vdd} v(xdut.v2n)={0.55*vdd}
 
-* the flash latches hold the decision for v2 = 0, comparators below zero high
-.nodeset v(xdut.therm_raw_0)={vdd} v(xdut.therm_raw_1)={vdd} v(xdut.therm_raw_2)={vdd}
-+ v(xdut.therm_raw_3)=0 v(xdut.therm_raw_4)=0 v(xdut.therm_raw_5)=0
-+ v(xdut.xflash.qb0)=0 v(xdut.xflash.qb1)=0 v(xdut.xflash.qb2)=0
-+ v(xdut.xflash.qb3)={vdd} v(xdut.xflash.qb4)={vdd} v(xdut.xflash.qb5)={vdd}
+* no guesses for the flash latches or the encoder: with them, the operating point
+* failed at tt_1v20_25c and ss_1v08_125c (Design notes, Benches)
 
-* integration: plain trapezoidal and gear both stop with a timestep too small at
-* comparator clock edges at some corners (Design notes, Benches); damped
-* trapezoidal integration ran through at tt_1v20_25c in the least CPU time
-.options method=trap xmu=0.45
+* integration: a Newton step that diverges leaves NaN in the solution that the
+* kit's OSDI devices restart from, so no smaller step converges and the run stops
+* with "timestep too small". Such steps come at clock edges, when ngspice loses the
+* breakpoint at the end of an edge and takes the edge in one step of a tenth of the
+* maximum step. Each tran line gives a 0.5 ns maximum step, which keeps that step
+* at 50 ps. Gear integration does not ring at the edges, and KLU halves the CPU
+* time (Design notes, Benches).
+.options method=gear klu
