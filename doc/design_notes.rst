@@ -370,8 +370,9 @@ was kept as it was. Start-up (startup, schematic, 2026-12-20):
      - 1.75
      - 2.82
 
-ss_1v08_m40c is set by the OTAs' common-mode excursion (see OTA), not by the
-lines.
+ss_1v08_m40c was then set by the OTAs' common-mode excursion, not by the lines.
+With vcm buffered (see Bias) it settles in 3.45 us, set by x, and the sink line
+in 3.29 us.
 
 The replica sink (MSINKP) has its drain on loop_p, at vpark, while the reference
 diodes sit at V_GS + V_R (0.52 to 0.62 V), so the source replica carries 0.9 %
