@@ -220,7 +220,13 @@ on a clean clone (``signoff run signoff/cacfilteradc.toml``) of 2026-12-20.
        1.8 pF (design notes, DAC and drivers); OTA start-up (design notes,
        OTA).
      - startup at four corners, and at the crossed corners.
-     - @@R33
+     - Startup (schematic, 2026-12-20, ``signoff sim``) with the buffered vcm:
+       2.72, 3.52, 3.45 and 2.26 us at tt_1v20_25c, ss_1v08_125c, ss_1v08_m40c
+       and ff_1v32_m40c, met with the 4 us aim (before: 3.26, 4.32, 4.18 and
+       3.15 us). At the crossed corners 2.51 to 3.12 us, and 4.59 us at
+       ff_1v08_125c, set by the DAC sink gate line. The cause was vcm, the DAC's
+       park node: the parked cells' source-sink difference (up to 75 uA during
+       the ramp) pulled the divider 10 to 30 mV low (design notes, Bias).
    * - R3-4
      - medium
      - At ss_1v08_m40c the outer flash thresholds moved about 2 mV per mV of
