@@ -996,6 +996,22 @@ ss_1v08_m40c. The decks now skip gmin and source stepping and find the operating
 point with ngspice's pseudo-transient of 1 ns steps over 1 us (``optran 0 0 0 1n
 1u 0``), which took about a minute at all four corners.
 
+The lead is not a cure. On the final netlist, with vcm buffered, the tone at
+tt_1v20_25c stops at 0.611 us (trouble node ibias, 2 ns after a comparator clock
+edge), the same instant in two runs, while on the netlist before the buffer the
+same deck ran 53 min of CPU at all four corners without a stop until its 60 min
+time-out. The gain row at tt_1v20_25c therefore has no figure from the final
+netlist (pending list).
+
+The tone run is also slow. On the first 1.5 us of the tone at tt_1v20_25c
+(operating point included, four runs side by side, 2026-12-20) the kept
+settings took 556 s of CPU, a 1 ns maximum step 517 s, a transient tolerance of
+20 in place of 7 458 s, and the earlier comparator 488 s. The run keeps about
+four time points a nanosecond, almost all of them at the clock edges, where the
+comparators, the encoder and the DAC drivers switch, so the maximum step is not
+what sets the CPU time. A whole tone takes about an hour of one core at every
+corner, and the f0 runs (7 us) took 41.7 min each, four side by side.
+
 The first step deck ran both signs in one ngspice session: its file name
 ``step_$sign.txt`` was read as the variable ``sign.txt`` and nothing was
 written, and after ``alterparam input_dc=-20u`` and ``reset`` the second run

@@ -277,3 +277,96 @@ on a clean clone (``signoff run signoff/cacfilteradc.toml``) of 2026-12-20.
        2026-12-20): 3.68 ns at ss_1v08_m40c, met (under 5 ns); 2.71 ns at
        tt_1v20_25c and 4.78 ns at ss_1v08_125c; the run at ff_1v32_m40c did
        not finish in its 30 min time-out (no figure).
+
+Crossed corners
+---------------
+
+Each block's shortest bench also ran once, outside CI, at the crossings that the
+specification's ranges allow (review/crossed.toml, ``make review-crossed``):
+sf and fs at 1.08 V and both temperature ends, ff at 1.08 V and 125 C, ss at
+1.32 V and -40 C, and the passives at wcs against MOS ff and at bcs against MOS
+ss. The locked corners stay as they are. Figures are from the schematic and
+from ``signoff sim review/crossed.toml BENCH`` on 2026-12-20: start-up and
+ota_loop on the final OTA and vcm, noise on the final netlist, and the DAC's
+nominal I_P - I_N on the final DAC core before the vcm buffer (dac_match does
+not hold vcm).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - start-up (us)
+     - OTA1 UGF / PM (MHz / deg)
+     - OTA2 UGF / PM (MHz / deg)
+     - noise, zero code (nA)
+     - I_P - I_N, nominal (%)
+   * - sf_1v08_m40c
+     - 3.09
+     - 170.8 / 68.6
+     - 146.3 / 72.4
+     - 3.20
+     - +0.022
+   * - sf_1v08_125c
+     - 3.11
+     - 80.2 / 65.3
+     - 72.6 / 65.9
+     - 4.68
+     - -0.054
+   * - fs_1v08_m40c
+     - 2.77
+     - 179.7 / 67.2
+     - 152.8 / 71.8
+     - 3.16
+     - +0.029
+   * - fs_1v08_125c
+     - 3.07
+     - 81.7 / 64.2
+     - 73.7 / 65.2
+     - 4.62
+     - -0.206
+   * - ff_1v08_125c
+     - 4.59
+     - 86.3 / 57.4
+     - 77.6 / 58.9
+     - 4.51
+     - -0.442
+   * - ss_1v32_m40c
+     - 3.04
+     - no operating point
+     - no operating point
+     - no operating point
+     - +0.026
+   * - ff_1v32_m40c_wcs
+     - 2.51
+     - 238.4 / 63.9
+     - 198.4 / 72.2
+     - 3.13
+     - +0.029
+   * - ss_1v08_125c_bcs
+     - 3.12
+     - 75.7 / 56.1
+     - 69.3 / 56.6
+     - 4.73
+     - -0.029
+   * - ss_1v08_m40c_bcs
+     - 3.04
+     - 158.8 / 63.0
+     - 138.3 / 66.0
+     - no operating point
+     - +0.014
+
+Every OTA DC gain is 64.7 dB or more and every common-mode phase margin 58.9
+deg or more where the deck ran. What failed:
+
+- Start-up, with vcm from a plain divider, missed 5 us at sf_1v08_m40c (5.13),
+  ff_1v08_125c (5.57) and ss_1v08_m40c_bcs (5.09 us) and stopped with
+  "timestep too small" at ss_1v32_m40c. It was mended in the circuit with the
+  buffered vcm (design notes, Bias), which the table shows.
+- With the buffered vcm, the ota_loop deck at ss_1v32_m40c and the noise deck
+  at ss_1v32_m40c and ss_1v08_m40c_bcs find no operating point (gmin stepping,
+  source stepping and the transient operating point fail). Listed as a miss
+  (pending list, crossed_operating_point).
+- The nominal I_P - I_N of -0.44 % at ff_1v08_125c exceeds the 0.3 % that DR-2
+  aims at (no row judges it). Listed as a miss (pending list,
+  crossed_dac_imbalance).
+- The flash: @@FLASHX
