@@ -298,6 +298,17 @@ ff_1v08_125c:
      - 3.04
      - sink line
 
+On the merged netlist (buffered vcm and the comparators' gate filters on v2),
+the CI run of 2026-12-21 found no operating point for the first of the
+ota_loop deck's ten analyses at ss_1v08_m40c (gmin stepping, source stepping
+and the transient operating point failed), while the later ones converged from
+where it stopped. The deck then gave no figure at that corner. An extra
+operating point ahead of the first analysis (a copy of that run's deck) let the
+first analysis through, but the second failed the same way and the run reached
+the 10 min limit. The operating point with the buffer needs starting guesses
+for its internal nodes or a buffer that starts from the divider's voltage. Not
+fixed yet; the OTA rows stand on the pending list for that corner.
+
 DAC and drivers
 ---------------
 
@@ -751,6 +762,16 @@ gave no figure; its cause was not looked for, as the criterion of the
 architecture's Timing section is at ss_1v08_m40c. The bench's tolerances
 (reltol 1e-5, charge tolerance 1e-16) make it slow. The delay stays under half a
 clock period (15.6 ns), where the encoder registers the decision.
+
+Ten seeds at ss_1v08_m40c with the 2/4 um input devices (``signoff sim
+signoff/cacfilteradc.toml flash --corner ss_1v08_m40c``, netlist before the vcm
+buffer, 2026-12-20) give 10.68 to 19.22 mV. The outer thresholds sit on average
+about 10 mV inside their taps (mean error +10 mV for the lowest, -10 mV for the
+highest), and the seeds' sigma of 4.5 to 6.7 mV adds to that. At tt_1v20_25c one
+of the CI run's ten seeds gives 20.98 mV, where the 4/1 um devices gave 3.15 to
+13.57 mV. A systematic part that grows with the tap points to a gain difference
+between the reference pair and the input pair. It was not yet separated from
+the latch offset, and the flash row stays on the pending list until it is.
 
 The ladder's mirrors lost up to 6 % of current because the diode and output
 V_DS differed. Long L and a diode in strong inversion bring it to 4 % or less.

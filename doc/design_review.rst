@@ -3,15 +3,19 @@ Design review
 
 The plan was reviewed before design work, by hand calculation and without
 circuit simulation, and fixed; a second reading of the plan later added the
-cases R2-1 to R2-3. This table keeps each finding: the failing case, its
+cases R2-1 to R2-3, and a third R3-1 to R3-8. This table keeps each finding: the failing case, its
 severity, the fix or the reason for none, the test or run that covers it, and
-the result of that run. Every figure is from the schematic, because no block is
-drawn yet, and names the run that made it. A run that failed or was not made
+the result of that run. The DAC core is drawn, and the benches of
+signoff/cacfilteradc.toml that hold the main DAC simulate its extraction; each
+figure names the run that made it and says whether it is from the schematic or
+the extracted core. A run that failed or was not made
 stays in the table as such, with its cause.
 
 ``make review-NAME`` runs the named design-review run; ``signoff sim`` runs a
 bench of signoff/cacfilteradc.toml at the named corners; "CI run" is ``.ci/run``
-on a clean clone (``signoff run signoff/cacfilteradc.toml``) of 2026-12-20.
+on a clean clone (``signoff run`` on signoff/cacfilteradc.toml and
+signoff/dac.toml) of the date given; rows without a date cite the run of
+2026-12-20 on the earlier, all-schematic netlist.
 
 .. list-table::
    :header-rows: 1
@@ -31,10 +35,11 @@ on a clean clone (``signoff run signoff/cacfilteradc.toml``) of 2026-12-20.
        (spice/cacfilteradc.spice).
      - ``make review-step``: +20 and -20 uA DC at tt_1v20_25c, mean code over
        2 to 4 us, signs of v1 and v2.
-     - ``make review-step`` (2026-12-20): +20 uA gives mean code +0.7419, v1
-       -0.125 V, v2 +0.087 V; -20 uA gives -0.7419, v1 +0.125 V, v2
-       -0.089 V. Met: within 0.05 of +-0.75, v1 opposite to i_d, v2 of its
-       sign.
+     - ``make review-step`` (2026-12-21, extracted DAC core, final comparator,
+       vcm before its buffer): +20 uA gives mean code +0.7419, v1
+       -0.125 V, v2 +0.092 V; -20 uA gives -0.7258, v1 +0.125 V, v2 -0.091 V.
+       Met: within 0.05 of +-0.75, v1 opposite to i_d, v2 of its sign. Both
+       runs ran through, 21 min of CPU each.
    * - DR-2
      - high
      - I_P - I_N of the DAC leaves x only through Rcm and moves the x and OTA1
@@ -46,16 +51,18 @@ on a clean clone (``signoff run signoff/cacfilteradc.toml``) of 2026-12-20.
        0.58 mV and OTA1 input common mode within 0.81 mV of their value at
        rest, at every corner and code (worst at ff_1v32_m40c, code -3 and +3);
        met. dac_match, ten seeds at tt_1v20_25c (CI run): I_P - I_N up to
-       0.30 % (0.3025 % in one cell of one seed), at the plan's 0.3 %.
+       0.30 % (0.3025 % in one cell of one seed), at the plan's 0.3 %; with
+       the four-unit replicas, 0.274 % on the extracted core (CI run of
+       2026-12-21), see R3-5.
    * - DR-3
      - high
      - DAC matching counted only the resistors; small sources miss 0.15 %.
      - About 1000 um2 of rppd and long-L sources per cell, separate unit
        instances, buffered replica for the gate lines.
      - dac_match, ten seeds on the schematic; startup reads the DAC gate lines.
-     - CI run: worst cell 0.0749 % against 0.15 % (ten seeds from 0.0086 to
-       0.0749 %), met; the DAC source and sink gate lines settle within
-       4.86 us of the supply ramp at every corner (worst ss_1v08_125c).
+     - CI run of 2026-12-21 (extracted core): worst cell 0.0729 % against
+       0.15 %, met; start-up within 3.52 us of the supply ramp at every corner
+       (worst ss_1v08_125c), with the DAC gate lines settled before.
    * - DR-4
      - high
      - A whole-loop transient takes tens of minutes of one core; a fault on a
@@ -63,24 +70,21 @@ on a clean clone (``signoff run signoff/cacfilteradc.toml``) of 2026-12-20.
      - Tone budget 30 min with minutes = 60; 2 us of settling from the
        operating point; the planted fault aims at ota_loop.
      - CPU time of the tone bench at each corner, single thread.
-     - Tone bench at tt_1v20_25c: 37.1 min wall in the CI run beside the other
-       benches (about 37 min of one core), over the 30 min budget; at
-       ss_1v08_125c and ff_1v32_m40c the deck stops early (1.52 and 1.27 us),
-       so no whole-run time exists with the kept settings; one run at
-       ss_1v08_125c with reltol 5e-4 took 42 min wall beside seven other runs
-       (signoff sim). The whole CI run (``.ci/run``, 8 cores) took 38.7 min.
-       Missed: the tone run needs to get faster.
+     - See R3-6: about an hour of one core at each corner in the CI run of
+       2026-12-21, over the 30 min budget (missed).
    * - DR-5
      - high
      - OTA2 has a lower feedback factor than OTA1 and loses gm at 125 C.
      - Targets at ss_1v08_125c in each OTA's own loop; C3 for beta2 >= 0.75.
      - ota_loop at all four corners with the real C3 network, DAC2 and the six
        comparator inputs on v2.
-     - CI run: every OTA row met at all four corners. Against the plan's
-       budget at ss_1v08_125c (75 MHz, 60 deg, 60 dB): OTA1 75.5 MHz, 71.1
-       deg, 66.4 dB; OTA2 68.6 MHz (short of the 75 MHz budget, above the
-       60 MHz row), 71.3 deg, 66.0 dB. Lowest PM 59.5 deg (OTA1,
-       ff_1v32_m40c).
+     - CI run of 2026-12-21: every OTA row met at tt_1v20_25c, ss_1v08_125c
+       and ff_1v32_m40c; no figure at ss_1v08_m40c, where the deck finds no
+       operating point (pending list). Against the plan's budget at
+       ss_1v08_125c (75 MHz, 60 deg, 60 dB): OTA1 75.8 MHz, 71.2 deg, 66.4 dB;
+       OTA2 67.0 MHz (short of the 75 MHz budget, above the 60 MHz row, for
+       the reason in the design notes, OTA), 71.8 deg, 66.0 dB. Lowest PM 60.5
+       deg (OTA1, ff_1v32_m40c).
    * - DR-6
      - medium
      - The loop gain of an integrator without DC feedback is band-pass; its
@@ -120,10 +124,12 @@ on a clean clone (``signoff run signoff/cacfilteradc.toml``) of 2026-12-20.
      - Nominal step 120 mV.
      - flash bench prints the smallest tap spacing; ``make
        review-flash_corners``.
-     - ``make review-flash_corners`` (2026-12-20), ten seeds at
-       ff_1v32_m40c: the four seeds that ran give a smallest tap spacing of
-       116.5 to 119.3 mV, met; six seeds stopped with "timestep too small"
-       (failed runs).
+     - ``make review-flash_corners`` (2026-12-20, earlier comparator), ten
+       seeds at ff_1v32_m40c: the four seeds that ran give a smallest tap
+       spacing of 116.5 to 119.3 mV, met; six seeds stopped with "timestep too
+       small". With the final comparator, ten seeds at ss_1v08_m40c give 126.5
+       to 129.0 mV (``signoff sim``, 2026-12-20), met, and every seed ran
+       through; ff_1v32_m40c was not rerun.
    * - DR-10
      - medium
      - Kickback at evaluation dips the outer ladder taps by about 140 mV.
@@ -134,8 +140,9 @@ on a clean clone (``signoff run signoff/cacfilteradc.toml``) of 2026-12-20.
        clock running (``make review-flash_tt``) every threshold is within
        1.45 mV of its own tap; with stiff tap sources (``make
        review-flash_stiff``) within 2 mV of the nominal taps. Met: the tap
-       decoupling holds the kickback. Ten seeds in the CI run: nine give 3.15
-       to 13.57 mV; seed 4 stopped with "timestep too small".
+       decoupling holds the kickback (earlier comparator). Ten seeds in the CI
+       run of 2026-12-21, final comparator: 9.30 to 20.98 mV, seed 3 over
+       20 mV (pending list); every seed ran through.
    * - DR-11
      - medium
      - At the outer thresholds at ss_1v08_m40c the low reference device is in
@@ -143,12 +150,9 @@ on a clean clone (``signoff run signoff/cacfilteradc.toml``) of 2026-12-20.
      - Longer L on the input devices; outer comparators sized for it.
      - ``make review-flash_cm``: flash at ss_1v08_m40c with the ramp common
        mode moved -10 and +10 mV.
-     - ``make review-flash_cm`` (2026-12-20), no mismatch: worst error 15.4
-       mV at -10 mV and 24.6 mV at +10 mV, which misses 20 mV (failed; outer
-       thresholds move about 2 mV per mV of common mode). The ten seeds at
-       ss_1v08_m40c without a shift (``make review-flash_corners``) give 6.1 to
-       20.3 mV: one seed misses 20 mV. Still open: the outer comparators need
-       more V_GS margin or a common-mode-insensitive reference pair.
+     - Before the fix (``make review-flash_cm``, 2026-12-20, no mismatch):
+       15.4 mV at -10 mV and 24.6 mV at +10 mV, failed. After it: see R3-4
+       (2.57 and 19.43 mV, met).
    * - R2-1
      - high
      - No bench measures the charge of a DAC pulse; an overlap that makes each
@@ -172,7 +176,8 @@ on a clean clone (``signoff run signoff/cacfilteradc.toml``) of 2026-12-20.
      - CI run, estimate from .noise: zero code 3.03 to 4.79 nA (row met);
        with all three cells steered (code 3) 13.3 to 14.7 nA, most of it the
        DAC's own 12.9 to 13.9 nA. The case holds: the steered cells dominate,
-       and the model must carry it.
+       and the model must carry it. CI run of 2026-12-21: zero code 3.02 to
+       4.79 nA, code 3 11.46 to 13.48 nA.
    * - R2-3
      - high
      - No transistor run checks f0 or its independence from the source
@@ -205,14 +210,27 @@ on a clean clone (``signoff run signoff/cacfilteradc.toml``) of 2026-12-20.
        (design notes, Benches).
      - Tone at four corners, step, six f0 runs and ten flash samples on CI's
        netlist.
-     - @@R31
+     - CI run (2026-12-21, extracted DAC core): the tone ran through at
+       ss_1v08_125c, ss_1v08_m40c and ff_1v32_m40c; at tt_1v20_25c it stops at
+       0.611 us (trouble node ibias), the same instant in two CI runs. On the
+       netlist before the vcm buffer the same settings ran 53 min of CPU at all
+       four corners without a stop. ``make review-step``: both runs ran through
+       (21 min of CPU each). ``make review-f0``: all six ran through (41.7 min
+       of CPU each, four side by side). Ten flash seeds at tt_1v20_25c (CI run)
+       and ten at ss_1v08_m40c (``signoff sim``) ran through. Cause found and
+       met in the deck settings (design notes, Benches), which is a bound and
+       not a cure: the tone at tt_1v20_25c on the final netlist is pending.
    * - R3-2
      - medium
      - The bias outputs read 2.4 % high (drain-induced shift in the NMOS input
        mirror), -0.37 dB of gain at tt_1v20_25c; -0.78 dB at ff_1v32_m40c.
      - Self-cascoded NMOS input mirror in the bias block (design notes, Bias).
      - Tone at four corners on the extracted DAC core.
-     - @@R32
+     - CI run (2026-12-21, extracted DAC core): -0.110 dB at
+       ss_1v08_125c, +0.080 dB at ss_1v08_m40c and -0.265 dB at ff_1v32_m40c,
+       within the 0.3 dB aim; no figure at tt_1v20_25c (see R3-1). With the
+       new mirror alone (schematic, earlier comparator, 2026-12-20): -0.138,
+       -0.047, +0.063 and -0.243 dB at the four corners.
    * - R3-3
      - medium
      - Start-up settled in 4.86 us at ss_1v08_125c against the 5 us row.
@@ -234,7 +252,14 @@ on a clean clone (``signoff run signoff/cacfilteradc.toml``) of 2026-12-20.
      - Comparator input devices 2/4 um in place of 4/1 um, gate filters
        36 kOhm (design notes, Flash).
      - ``make review-flash_cm``; ten flash seeds at each corner.
-     - @@R34
+     - ``make review-flash_cm`` (schematic, 2026-12-20): worst error 2.57 mV
+       at -10 mV and 19.43 mV at +10 mV common mode, met (before: 15.4 and
+       24.6 mV). Ten seeds at ss_1v08_m40c (``signoff sim``, netlist before the
+       vcm buffer): 10.68 to 19.22 mV, met. At tt_1v20_25c the CI run's seed 3
+       gives 20.98 mV, missed (the 4/1 um devices gave 3.15 to 13.57 mV there);
+       the outer thresholds sit about 10 mV inside their taps on average at
+       ss_1v08_m40c, a systematic part that the seeds add to. Ten seeds at
+       ss_1v08_125c and ff_1v32_m40c not run (CPU). Pending.
    * - R3-5
      - medium
      - A drawn DAC holding only the cells would leave the reference and
@@ -246,7 +271,15 @@ on a clean clone (``signoff run signoff/cacfilteradc.toml``) of 2026-12-20.
      - ``signoff run signoff/dac.toml`` (DRC, LVS, extraction, dac_match on
        the extracted core, the planted layout fault); tone, dac_match and
        noise of signoff/cacfilteradc.toml on the extracted core.
-     - @@R35
+     - ``signoff run signoff/dac.toml`` in the CI run: zero DRC errors, LVS
+       match, capacitance extraction, dac_match on the extracted core alone
+       within its limits, and the planted layout fault caught (SIGNOFF PASS on the same core files with ``signoff run signoff/dac.toml -j 2``, 2026-12-20);
+       the core is 41,814 um2. Worst I_P - I_N of ten seeds on the extracted
+       core (``signoff sim``, 2026-12-20): 0.274, 0.216, 0.257 and 0.274 % at
+       the four corners, met with the four-unit replicas (0.345 to 0.413 %
+       with one half unit). In the CI run, tone and dac_match of
+       signoff/cacfilteradc.toml simulate the extracted core: worst cell
+       against the mean 0.0729 % at tt_1v20_25c.
    * - R3-6
      - medium
      - The tone took 25 to 37 min of one core; the extracted core, the model
@@ -254,7 +287,12 @@ on a clean clone (``signoff run signoff/cacfilteradc.toml``) of 2026-12-20.
      - KLU in the transient decks; tone at most 30 min of one core, CI at most
        45 min.
      - CPU of every tone run and of ``.ci/run``.
-     - @@R36
+     - Tone (CI run, 8 cores, extracted DAC core): 61 min at ss_1v08_125c, 61 min at ss_1v08_m40c and 72 min at ff_1v32_m40c of one core (each run single-threaded, its CPU time within a minute of its wall time); the run
+       at tt_1v20_25c stops after 4 min. The CI run took more than 86 min. On the
+       first 1.5 us of the tone the kept settings took 556 s of CPU, a 1 ns
+       maximum step 517 s and a transient tolerance of 20 458 s (design notes,
+       Benches). Missed: the tone takes about twice its budget and CI runs
+       over 45 min (pending list, tone_cpu).
    * - R3-7
      - low
      - With cells steered the noise bench gives 14.0 nA at code 3, leaving no
@@ -369,4 +407,5 @@ deg or more where the deck ran. What failed:
 - The nominal I_P - I_N of -0.44 % at ff_1v08_125c exceeds the 0.3 % that DR-2
   aims at (no row judges it). Listed as a miss (pending list,
   crossed_dac_imbalance).
-- The flash: @@FLASHX
+- The flash: not run at the crossed corners, at about 15 min of one core
+  each (pending list, crossed_flash).

@@ -22,36 +22,46 @@ resistance. It runs from 1.08 to 1.32 V and -40 to 125 C at a 32 MHz clock.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet) and come from one
-run of `.ci/run` on a clean clone on 2026-12-20 (`make test`, which runs
-`signoff run signoff/cacfilteradc.toml`); it ended SIGNOFF OPEN: every item that failed is on the pending list. Rows not met and
-parts not built stand in signoff/pending, with their reasons.
+The figures below come from one run of `.ci/run` on a clean clone on
+2026-12-21 (`make test`, which runs `signoff run` on signoff/cacfilteradc.toml
+and signoff/dac.toml). The tone and dac_match benches, which hold the main DAC, simulate the drawn
+core's extraction, with its fingers merged back into schematic devices; every
+other figure is from the schematic. Rows not met and parts
+not built stand in signoff/pending, with their reasons.
 
 | row | limit | tt_1v20_25c | ss_1v08_125c | ss_1v08_m40c | ff_1v32_m40c |
 |---|---|---|---|---|---|
-| gain error, 60 uA peak at 100 kHz (tone) | within +-1 dB | -0.369 dB | no figure (1) | no figure (1) | no figure (1) |
-| power, both supplies (tone) | at most 2.2 mW | 1.266 mW | | | |
-| OTA1 UGF / PM in its loop (ota_loop) | 60 MHz / 55 deg | 132.8 / 68.9 | 75.5 / 71.1 | 173.9 / 73.5 | 216.7 / 59.5 |
-| OTA1 DC gain | 55 dB | 70.1 | 66.4 | 71.1 | 72.9 |
-| OTA2 UGF / PM in its loop | 60 MHz / 55 deg | 116.3 / 71.3 | 68.6 / 71.3 | 147.7 / 77.5 | 183.0 / 65.6 |
-| OTA2 DC gain | 55 dB | 69.8 | 66.0 | 70.9 | 72.7 |
-| OTA1 / OTA2 common-mode PM | 45 deg | 75.8 / 61.1 | 83.1 / 65.8 | 77.8 / 63.9 | 64.4 / 52.2 |
-| start-up, settled within 2 % (startup) | at most 5 us | 4.15 us | 4.86 us | 4.50 us | 3.63 us |
-| input noise 1 to 100 kHz at zero code, estimate (noise) | at most 15 nA | 3.73 nA | 4.79 nA | 3.28 nA | 3.03 nA |
-| worst flash threshold error, 10 seeds (flash) | at most 20 mV | 13.57 mV (2) | | | |
-| worst DAC cell against the mean, 10 seeds (dac_match) | at most 0.15 % | 0.0749 % | | | |
+| gain error, 60 uA peak at 100 kHz (tone, extracted) | within +-1 dB | no figure (1) | -0.110 dB | +0.080 dB | -0.265 dB |
+| power, both supplies (tone, extracted) | at most 2.2 mW | no figure (1) | | | |
+| OTA1 UGF / PM in its loop (ota_loop) | 60 MHz / 55 deg | 129.0 / 68.8 | 75.8 / 71.2 | no figure (2) | 200.0 / 60.5 |
+| OTA1 DC gain | 55 dB | 70.1 | 66.4 | no figure (2) | 73.0 |
+| OTA2 UGF / PM in its loop | 60 MHz / 55 deg | 110.3 / 71.8 | 67.0 / 71.8 | no figure (2) | 166.2 / 66.8 |
+| OTA2 DC gain | 55 dB | 69.7 | 66.0 | no figure (2) | 72.7 |
+| OTA1 / OTA2 common-mode PM | 45 deg | 71.6 / 60.8 | 77.5 / 65.3 | no figure (2) | 61.8 / 52.6 |
+| start-up, settled within 2 % (startup) | at most 5 us | 2.72 us | 3.52 us | 3.45 us | 2.26 us |
+| input noise 1 to 100 kHz at zero code, estimate (noise) | at most 15 nA | 3.73 nA | 4.79 nA | 3.28 nA | 3.02 nA |
+| worst flash threshold error, 10 seeds (flash) | at most 20 mV | 20.98 mV (3) | | | |
+| worst DAC cell against the mean, 10 seeds (dac_match, extracted) | at most 0.15 % | 0.0729 % | | | |
 | SNDR, model agreement, encoder rows | | not built yet | | | |
 
-(1) The tone deck stops with "timestep too small" at a comparator clock edge at
-these corners; the design notes (Benches) keep what was tried.
-(2) Nine of ten seeds; seed 4 stops with "timestep too small".
+(1) The tone run stops with "timestep too small" at 0.611 us, 2 ns after a
+comparator clock edge (design notes, Benches).
+(2) The ota_loop deck finds no operating point for its first analysis there
+(design notes, OTA).
+(3) Seed 3; the other nine give 9.30 to 17.31 mV.
 
-The noise bench also prints the input noise with cells steered, for the review
-case R2-2: 13.998 nA at code 3 at tt_1v20_25c and 14.667 nA at ss_1v08_125c
-(estimate, same run). doc/tone_tt.png, written by python/plot_tone.py from the tt_1v20_25c tone run
-of a `signoff run` of the same sources on 2026-12-20 (its figures equal the CI
-run's), shows the code stream, its fitted fundamental and the
-nominal tone.
+The drawn DAC core (signoff/dac.toml, same run) passes DRC and LVS, its
+extraction simulates in dac_match within the locked limits, and the planted
+layout fault is caught; it measures 41,814 um2. doc/dac_core_layout.png, written
+by layout/plot_layout.py, shows it.
+
+The noise bench also prints the input noise with all three cells steered, for the
+review case R2-2: 12.22 nA at code 3 at tt_1v20_25c and 13.48 nA at ss_1v08_125c
+(estimate, same run). The tone runs took about an hour of one core each, over
+the 30 min budget (design review, R3-6). doc/tone_tt.png, written by
+python/plot_tone.py, comes from a tone run at tt_1v20_25c of 2026-12-20 on an
+earlier netlist (schematic DAC, earlier comparator); it shows the code stream,
+its fitted fundamental and the nominal tone.
 
 ## Blocks
 
@@ -92,7 +102,7 @@ Two commands set up and run it on a fresh machine:
     make test    # what CI runs: pytest, then signoff run on each configuration in signoff/
 
 `.ci/run` installs what the project uses and calls `make test`; on 8 cores it
-took 38.7 min on 2026-12-20, most of it the tone run at tt_1v20_25c. `make review`
+ran for more than 86 min on 2026-12-21, most of it the tone runs and the planted OTA fault, whose ota_loop run at ss_1v08_m40c spends its time on the failing operating point. `make review`
 repeats the recorded design-review runs (Design review).
 
 The project needs these tools on the path: ngspice, xschem, Yosys with read_slang,
