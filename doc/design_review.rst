@@ -288,7 +288,7 @@ signoff/dac.toml) of the date given; rows without a date cite the run of
        45 min.
      - CPU of every tone run and of ``.ci/run``.
      - Tone (CI run, 8 cores, extracted DAC core): 61 min at ss_1v08_125c, 61 min at ss_1v08_m40c and 72 min at ff_1v32_m40c of one core (each run single-threaded, its CPU time within a minute of its wall time); the run
-       at tt_1v20_25c stops after 4 min. The CI run took more than 86 min. On the
+       at tt_1v20_25c stops after 4 min. The CI run took about 100 min. On the
        first 1.5 us of the tone the kept settings took 556 s of CPU, a 1 ns
        maximum step 517 s and a transient tolerance of 20 458 s (design notes,
        Benches). Missed: the tone takes about twice its budget and CI runs
