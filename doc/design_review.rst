@@ -273,7 +273,7 @@ signoff/dac.toml) of the date given; rows without a date cite the run of
        noise of signoff/cacfilteradc.toml on the extracted core.
      - ``signoff run signoff/dac.toml`` in the CI run: zero DRC errors, LVS
        match, capacitance extraction, dac_match on the extracted core alone
-       within its limits, and the planted layout fault caught (SIGNOFF PASS on the same core files with ``signoff run signoff/dac.toml -j 2``, 2026-12-20);
+       within its limits, and the planted layout fault caught (SIGNOFF PASS in the CI run of 2026-12-21);
        the core is 41,814 um2. Worst I_P - I_N of ten seeds on the extracted
        core (``signoff sim``, 2026-12-20): 0.274, 0.216, 0.257 and 0.274 % at
        the four corners, met with the four-unit replicas (0.345 to 0.413 %
@@ -288,7 +288,7 @@ signoff/dac.toml) of the date given; rows without a date cite the run of
        45 min.
      - CPU of every tone run and of ``.ci/run``.
      - Tone (CI run, 8 cores, extracted DAC core): 61 min at ss_1v08_125c, 61 min at ss_1v08_m40c and 72 min at ff_1v32_m40c of one core (each run single-threaded, its CPU time within a minute of its wall time); the run
-       at tt_1v20_25c stops after 4 min. The CI run took about 100 min. On the
+       at tt_1v20_25c stops after 4 min. The CI run took 101 min. On the
        first 1.5 us of the tone the kept settings took 556 s of CPU, a 1 ns
        maximum step 517 s and a transient tolerance of 20 458 s (design notes,
        Benches). Missed: the tone takes about twice its budget and CI runs

@@ -102,7 +102,7 @@ Two commands set up and run it on a fresh machine:
     make test    # what CI runs: pytest, then signoff run on each configuration in signoff/
 
 `.ci/run` installs what the project uses and calls `make test`; on 8 cores it
-took about 100 min on 2026-12-21, most of it the tone runs and the planted OTA fault, whose ota_loop run at ss_1v08_m40c spends its time on the failing operating point. `make review`
+took 101 min on 2026-12-21, most of it the tone runs and the planted OTA fault, whose ota_loop run at ss_1v08_m40c spends its time on the failing operating point. `make review`
 repeats the recorded design-review runs (Design review).
 
 The project needs these tools on the path: ngspice, xschem, Yosys with read_slang,
