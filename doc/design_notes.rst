@@ -690,6 +690,12 @@ Failures met while the core was drawn:
   cell buses. Each cell bus keeps 13.5 to 14.0 fF to vbp, which the shields
   did not change and which is alike for the three cells.
 
+On a clean clone, ``make`` stopped at the extraction: signoff/dac.toml names the
+merged netlist as the core's extraction, and ``signoff extract`` refused to run
+before that file existed, which it only does after the extraction. The path is
+now a variable of signoff/dac.toml, which the Makefile empties for the
+extraction (``-D extracted=``).
+
 Flash
 -----
 
