@@ -58,10 +58,7 @@ rdc1p v1p s1p 1g noisy=0
 rdc1n v1n s1n 1g noisy=0
 rdc2p v2p s2p 1g noisy=0
 rdc2n v2n s2n 1g noisy=0
-.nodeset v(xcore.vcm)={{0.55*vdd}} v(xcore.vbp)={{vdd-0.68}} v(xcore.vbn)=0.54
-+ v(inp)={{0.55*vdd}} v(inn)={{0.55*vdd}} v(s1p)={{0.55*vdd}} v(s1n)={{0.55*vdd}} v(v1p)={{0.55*vdd}} v(v1n)={{0.55*vdd}}
-+ v(s2p)={{0.55*vdd}} v(s2n)={{0.55*vdd}} v(v2p)={{0.55*vdd}} v(v2n)={{0.55*vdd}}
-.control
+{inline(os.path.join(ROOT, 'benches', 'static_guess.spice'))}.control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

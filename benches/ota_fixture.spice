@@ -40,8 +40,5 @@ vdc1n d1n s1n dc 0
 vdc2p d2p s2p dc 0
 vdc2n d2n s2n dc 0
 
-* starting guesses for the operating point, which otherwise needs source stepping
-.nodeset v(xcore.vcm)={0.55*vdd} v(xcore.vbp)={vdd-0.68} v(xcore.vbn)=0.54
-+ v(inp)={0.55*vdd} v(inn)={0.55*vdd} v(s1p)={0.55*vdd} v(s1n)={0.55*vdd} v(v1p)={0.55*vdd} v(v1n)={0.55*vdd}
-+ v(s2p)={0.55*vdd} v(s2n)={0.55*vdd} v(v2p)={0.55*vdd} v(v2n)={0.55*vdd}
+.include $ROOT/benches/static_guess.spice
 
