@@ -309,6 +309,135 @@ the 10 min limit. The operating point with the buffer needs starting guesses
 for its internal nodes or a buffer that starts from the divider's voltage. Not
 fixed yet; the OTA rows stand on the pending list for that corner.
 
+The state with both OTAs at the upper rail (OTA1's outputs at 1.076 V, OTA2's
+at 1.080 V, vcm at 0.634 V), which a transient operating point of 1 us
+(``optran 0 0 0 1n 1u 0``) gives for the static core at ss_1v08_m40c, is not a
+DC solution. ngspice keeps the last step of the pseudo-transient as the
+operating point without a DC iteration, and at 1 us the core is still in its
+start-up, where both OTAs sit at the upper rail (see above). The currents of
+that state do not balance: 6.8 uA flows out of OTA1's summing nodes through R1
+and Rcm, which only the input pair's gate capacitance can supply, and 268 uA
+flows into the vddd source, which drives switch gates alone. Newton started from
+every node of that state (as nodesets) did not converge, and the default
+pseudo-transient that followed ended in the normal state. A pseudo-transient of
+10 us with 10 ns steps reaches the normal state directly (v1 at 0.609 V, v2 at
+0.615 V, vcm at 0.590 V), and a 1 us transient from there moves v1 and v2 by
+less than 0.1 mV (copies of the ota_loop deck's netlist, schematic,
+2026-12-21).
+
+Each OTA's common-mode loop has one solution. A deck with OTA1 in its Rauch
+network (Rcm, C1, R1, C2 with 1 GOhm across it, Rin2 as its load), the bias
+block and the vcm block had the sense pins driven from a source swept from 0 V
+to VDD in 5 mV steps. A second deck closed OTA1's loop and swept OTA2's sense
+pins in the same way, with OTA2 in its own network. In both, the output common
+mode falls monotonically from the upper rail to the lower one and equals the
+sense voltage at exactly one point at every corner below. At ss_1v08_m40c the
+closed loop converges to the same 0.609 V from outputs set to 1.07 V and to
+0.02 V by nodesets. No clamp or wider common-mode range was added, because
+there is no second state to remove.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vcm (V)
+     - OTA1 output common mode (V)
+     - OTA2 output common mode (V)
+   * - tt_1v20_25c
+     - 0.653
+     - 0.647
+     - 0.646
+   * - ss_1v08_125c
+     - 0.588
+     - 0.588
+     - 0.587
+   * - ss_1v08_m40c
+     - 0.590
+     - 0.608
+     - 0.616
+   * - ff_1v32_m40c
+     - 0.719
+     - 0.704
+     - 0.702
+   * - ss_1v32_m40c
+     - 0.720
+     - 0.723
+     - 0.724
+   * - ss_1v08_m40c_bcs
+     - 0.590
+     - 0.610
+     - 0.617
+
+What fails at ss_1v08_m40c is Newton's method on the whole static core, with
+gmin and source stepping, and the default pseudo-transient of 100 ns steps,
+which stops with "timestep too small". The OTAs with the bias and vcm blocks
+alone converge at once, and so do they with the flash and the main DAC added.
+With DAC2 added as well the iteration fails, and without the flash it converges
+only by source stepping. With the OTAs' start-up branches disabled (MN15's
+gates on vssa), Newton converged at ss_1v08_m40c but still failed at
+ss_1v32_m40c and ss_1v08_m40c_bcs, so the branch is not the cause alone and
+was kept. Gmin and source steps raised to 100 and itl1 to 1000 did not help.
+
+The ota_loop deck with ``optran 0 0 0 10n 10u 0`` ahead of its first analysis
+(copies of the deck, schematic, 2026-12-21) gives every figure at the four
+locked corners and at two crossed ones. At tt_1v20_25c, ss_1v08_125c and
+ff_1v32_m40c the figures equal those of the deck without that line (a run of it
+at tt_1v20_25c, CI's figures at the other two), so the pseudo-transient reaches
+the Newton solution where both exist. One run takes
+3.3 to 4.6 min of one core, against about 2 min with Newton at tt_1v20_25c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - OTA1 UGF (MHz) / PM (deg)
+     - OTA1 gain (dB)
+     - OTA2 UGF (MHz) / PM (deg)
+     - OTA2 gain (dB)
+     - CM PM OTA1 / OTA2 (deg)
+   * - tt_1v20_25c
+     - 129.0 / 68.8
+     - 70.1
+     - 110.3 / 71.8
+     - 69.7
+     - 71.6 / 60.8
+   * - ss_1v08_125c
+     - 75.8 / 71.2
+     - 66.4
+     - 67.0 / 71.8
+     - 66.0
+     - 77.5 / 65.3
+   * - ss_1v08_m40c
+     - 176.0 / 73.4
+     - 71.1
+     - 144.8 / 78.6
+     - 70.8
+     - 73.2 / 63.5
+   * - ff_1v32_m40c
+     - 200.0 / 60.5
+     - 73.0
+     - 166.2 / 66.8
+     - 72.7
+     - 61.8 / 52.6
+   * - ss_1v32_m40c
+     - 207.6 / 70.3
+     - 72.9
+     - 169.4 / 77.3
+     - 72.7
+     - 70.2 / 61.6
+   * - ss_1v08_m40c_bcs
+     - 158.8 / 63.0
+     - 71.2
+     - 134.7 / 66.9
+     - 70.9
+     - 69.3 / 58.6
+
+The noise bench's core deck with the same line gives 3.28 nA at ss_1v08_m40c,
+as without it, and 3.23 nA at ss_1v32_m40c and 3.19 nA at ss_1v08_m40c_bcs,
+where CI's runs found no operating point. The line belongs in the ota_loop
+deck and in the noise bench's core deck. It is not in them yet, so
+``signoff sim`` still gives no OTA figure at ss_1v08_m40c.
+
 DAC and drivers
 ---------------
 
