@@ -37,8 +37,9 @@ cload3 therm_3 0 20f
 cload4 therm_4 0 20f
 cload5 therm_5 0 20f
 
-* starting guesses for the operating point, which otherwise needs source stepping
-.nodeset v(xdut.vcm)={0.55*vdd} v(xdut.vbp)={vdd-0.68} v(xdut.vbn)=0.54
+* starting guesses for the operating point, which otherwise needs source stepping;
+* vcm has none, as the buffer drives it (Design notes, OTA)
+.nodeset v(xdut.vbp)={vdd-0.68} v(xdut.vbn)=0.54
 + v(inp)={0.55*vdd} v(inn)={0.55*vdd} v(xdut.s1p)={0.55*vdd} v(xdut.s1n)={0.55*vdd}
 + v(xdut.v1p)={0.55*vdd} v(xdut.v1n)={0.55*vdd} v(xdut.s2p)={0.55*vdd} v(xdut.s2n)={0.55*vdd}
 + v(xdut.v2p)={0.55*vdd} v(xdut.v2n)={0.55*vdd}
