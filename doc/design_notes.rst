@@ -434,9 +434,27 @@ the Newton solution where both exist. One run takes
 
 The noise bench's core deck with the same line gives 3.28 nA at ss_1v08_m40c,
 as without it, and 3.23 nA at ss_1v32_m40c and 3.19 nA at ss_1v08_m40c_bcs,
-where CI's runs found no operating point. The line belongs in the ota_loop
-deck and in the noise bench's core deck. It is not in them yet, so
-``signoff sim`` still gives no OTA figure at ss_1v08_m40c.
+where CI's runs found no operating point. The line is now in the ota_loop and
+ota_swing decks, in the codes deck and in the noise bench's core deck. With it,
+``signoff sim signoff/cacfilteradc.toml ota_loop`` at ss_1v08_m40c and
+tt_1v20_25c gives the figures of the table above, and the noise bench gives
+3.28 nA at ss_1v08_m40c (2026-12-21).
+
+The whole-loop decks keep their 1 us pseudo-transient of 1 ns steps. With 10 ns
+steps over 10 us the tone deck's operating point failed at tt_1v20_25c (KLU
+reported a singular matrix at an internal node of Rin2's resistor, and the
+pseudo-transient stopped with "timestep too small"), so those decks start from
+a point 1 us into the start-up, and the 2 us before the record absorb the rest.
+
+Guesses for the vcm buffer's inner nodes were tried first. Written directly into
+a copy of the ota_loop deck, one set of values let Newton converge at
+ss_1v08_m40c and another, closer to the solution, did not. Through ``signoff
+sim`` they could not be used at all: the tool rewrote ``v(xcore.xvcm.ref)`` in
+the .nodeset line to ``v(xcore.xvcm_ref)``, which ngspice rejects as a syntax
+error, while the same form of name in .save and meas lines is left as written.
+Without a guess for vcm itself the first eight analyses converged and the
+first with 1 MOhm feedback did not, and the noise deck then lost its operating
+point at ss_1v08_m40c, so the static benches keep the vcm guess.
 
 DAC and drivers
 ---------------

@@ -370,8 +370,8 @@ not hold vcm).
      - -0.442
    * - ss_1v32_m40c
      - 3.04
-     - no operating point
-     - no operating point
+     - 207.6 / 70.3 (1)
+     - 169.4 / 77.3 (1)
      - no operating point
      - +0.026
    * - ff_1v32_m40c_wcs
@@ -390,8 +390,11 @@ not hold vcm).
      - 3.04
      - 158.8 / 63.0
      - 138.3 / 66.0
-     - no operating point
+     - 3.19 (1)
      - +0.014
+
+(1) With the static benches' 10 us pseudo-transient for the operating point
+(design notes, OTA), ``signoff sim review/crossed.toml`` on 2026-12-21.
 
 Every OTA DC gain is 64.7 dB or more and every common-mode phase margin 58.9
 deg or more where the deck ran. What failed:
@@ -401,8 +404,10 @@ deg or more where the deck ran. What failed:
   "timestep too small" at ss_1v32_m40c. It was mended in the circuit with the
   buffered vcm (design notes, Bias), which the table shows.
 - With the buffered vcm, the ota_loop deck at ss_1v32_m40c and the noise deck
-  at ss_1v32_m40c and ss_1v08_m40c_bcs find no operating point (gmin stepping,
-  source stepping and the transient operating point fail). Listed as a miss
+  at ss_1v32_m40c and ss_1v08_m40c_bcs found no operating point (gmin stepping,
+  source stepping and the transient operating point of 1 us failed). A 10 us
+  pseudo-transient of 10 ns steps mended all but the noise deck at
+  ss_1v32_m40c, where it stops with "timestep too small". Listed as a miss
   (pending list, crossed_operating_point).
 - The nominal I_P - I_N of -0.44 % at ff_1v08_125c exceeds the 0.3 % that DR-2
   aims at (no row judges it). Listed as a miss (pending list,
