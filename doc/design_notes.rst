@@ -1177,6 +1177,23 @@ same deck ran 53 min of CPU at all four corners without a stop until its 60 min
 time-out. The gain row at tt_1v20_25c therefore has no figure from the final
 netlist (pending list).
 
+The stop at 0.611 us came back at the same instant with each of these on a copy
+of that run's deck cut to 1.5 us (extracted core, 2026-12-21): a transient
+iteration limit of 4 and of 100, and a 1 TOhm shunt on every node. KLU reported
+a singular matrix at an internal node of Rin2's resistor (r3_cmc) in the
+iterations before the stop. With a 0.25 ns maximum step, and without the
+nodeset on vcm, which the buffer now drives, the copy ran through 1.5 us. The
+decks now set no vcm guess. The tone on that netlist (``signoff sim
+signoff/cacfilteradc.toml tone``, four corners, extracted core, 2026-12-21) gave
+-0.145 dB at tt_1v20_25c (1.346 mW), -0.109 dB at ss_1v08_125c and -0.242 dB at
+ff_1v32_m40c, and stopped at 10.75 us at ss_1v08_m40c (node inn, 0.8 ns after a
+falling clock edge, where the DAC switches change).
+
+On the first 1.5 us of the tone at tt_1v20_25c the extracted core (1116
+coupling capacitors) took 9.2 min and the schematic core 8.4 min, so the
+extraction is not what doubled the tone's CPU time against the earlier
+27 to 30 min.
+
 The tone run is also slow. On the first 1.5 us of the tone at tt_1v20_25c
 (operating point included, four runs side by side, 2026-12-20) the kept
 settings took 556 s of CPU, a 1 ns maximum step 517 s, a transient tolerance of
