@@ -13,27 +13,27 @@ C {iopin.sym} -600 -650 0 0 {name=p6 lab=refp}
 C {iopin.sym} -600 -620 0 0 {name=p7 lab=refn}
 C {iopin.sym} -600 -590 0 0 {name=p8 lab=q}
 C {iopin.sym} -600 -560 0 0 {name=p9 lab=qb}
-C {sg13g2_pr/rppd.sym} -100 150 0 0 {name=R1 w=0.5e-6 l=70e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 150 0 0 {name=R1 w=0.5e-6 l=65e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 120 0 1 {name=l1 lab=inp}
 C {lab_pin.sym} -100 180 0 1 {name=l2 lab=gateinp}
-T {36 kohm: with the gate 6.7 ns, the same on all four gates} -60 140 0 0 0.2 0.2 {}
+T {33 kohm: with the gate and its dummy 6.7 ns, the same on all four gates} -60 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -100 300 0 0 {name=C1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 270 0 1 {name=l3 lab=gateinp}
 C {lab_pin.sym} -100 330 0 1 {name=l4 lab=vssa}
 T {75 ff holds the gate during the decision} -60 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 150 0 0 {name=R2 w=0.5e-6 l=70e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 150 0 0 {name=R2 w=0.5e-6 l=65e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 120 0 1 {name=l5 lab=refn}
 C {lab_pin.sym} 300 180 0 1 {name=l6 lab=gaterefn}
 C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=C2 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 270 0 1 {name=l7 lab=gaterefn}
 C {lab_pin.sym} 300 330 0 1 {name=l8 lab=vssa}
-C {sg13g2_pr/rppd.sym} 700 150 0 0 {name=R3 w=0.5e-6 l=70e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 150 0 0 {name=R3 w=0.5e-6 l=65e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 120 0 1 {name=l9 lab=refp}
 C {lab_pin.sym} 700 180 0 1 {name=l10 lab=gaterefp}
 C {sg13g2_pr/cap_cmim.sym} 700 300 0 0 {name=C3 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 270 0 1 {name=l11 lab=gaterefp}
 C {lab_pin.sym} 700 330 0 1 {name=l12 lab=vssa}
-C {sg13g2_pr/rppd.sym} 1100 150 0 0 {name=R4 w=0.5e-6 l=70e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 150 0 0 {name=R4 w=0.5e-6 l=65e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 120 0 1 {name=l13 lab=inn}
 C {lab_pin.sym} 1100 180 0 1 {name=l14 lab=gateinn}
 C {sg13g2_pr/cap_cmim.sym} 1100 300 0 0 {name=C4 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
@@ -42,30 +42,35 @@ C {lab_pin.sym} 1100 330 0 1 {name=l16 lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -30 0 1 {name=l17 lab=left}
 C {lab_pin.sym} -20 0 0 0 {name=l18 lab=gateinp}
-C {lab_pin.sym} 20 30 0 1 {name=l19 lab=tail}
+C {lab_pin.sym} 20 30 0 1 {name=l19 lab=taila}
 C {lab_pin.sym} 20 0 0 1 {name=l20 lab=vssa}
 T {l 4u: lower vth keeps the outer thresholds off the input common mode at ss cold} 70 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 -30 0 1 {name=l21 lab=left}
 C {lab_pin.sym} 380 0 0 0 {name=l22 lab=gaterefn}
-C {lab_pin.sym} 420 30 0 1 {name=l23 lab=tail}
+C {lab_pin.sym} 420 30 0 1 {name=l23 lab=tailb}
 C {lab_pin.sym} 420 0 0 1 {name=l24 lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M3 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 -30 0 1 {name=l25 lab=right}
 C {lab_pin.sym} 780 0 0 0 {name=l26 lab=gaterefp}
-C {lab_pin.sym} 820 30 0 1 {name=l27 lab=tail}
+C {lab_pin.sym} 820 30 0 1 {name=l27 lab=taila}
 C {lab_pin.sym} 820 0 0 1 {name=l28 lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M4 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 -30 0 1 {name=l29 lab=right}
 C {lab_pin.sym} 1180 0 0 0 {name=l30 lab=gateinn}
-C {lab_pin.sym} 1220 30 0 1 {name=l31 lab=tail}
+C {lab_pin.sym} 1220 30 0 1 {name=l31 lab=tailb}
 C {lab_pin.sym} 1220 0 0 1 {name=l32 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 620 170 0 1 {name=l33 lab=tail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 170 0 1 {name=l33 lab=taila}
 C {lab_pin.sym} 580 200 0 0 {name=l34 lab=clk}
 C {lab_pin.sym} 620 230 0 1 {name=l35 lab=vssa}
 C {lab_pin.sym} 620 200 0 1 {name=l36 lab=vssa}
-T {tail switch} 670 155 0 0 0.2 0.2 {}
+T {one tail per pair: the pair at the high taps cannot take the current of the pair at the low taps, so the v2 common mode pulls the outer thresholds less} 670 155 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M33 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 920 170 0 1 {name=l161 lab=tailb}
+C {lab_pin.sym} 880 200 0 0 {name=l162 lab=clk}
+C {lab_pin.sym} 920 230 0 1 {name=l163 lab=vssa}
+C {lab_pin.sym} 920 200 0 1 {name=l164 lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -250 0 0 {name=M5 l=0.3u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 -280 0 1 {name=l37 lab=setb}
 C {lab_pin.sym} 180 -250 0 0 {name=l38 lab=resetb}
@@ -171,23 +176,23 @@ C {lab_pin.sym} 3520 -280 0 1 {name=l113 lab=latchqb}
 C {lab_pin.sym} 3480 -250 0 0 {name=l114 lab=latchq}
 C {lab_pin.sym} 3520 -220 0 1 {name=l115 lab=vssa}
 C {lab_pin.sym} 3520 -250 0 1 {name=l116 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=M25 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=M25 l=5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 420 0 1 {name=l117 lab=clk}
 C {lab_pin.sym} -20 450 0 0 {name=l118 lab=gateinp}
 C {lab_pin.sym} 20 480 0 1 {name=l119 lab=clk}
 C {lab_pin.sym} 20 450 0 1 {name=l120 lab=vssa}
-T {channel released at the clk edge offsets the input charge} 70 405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 450 0 0 {name=M26 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {channel released at the clk edge offsets the input charge; l 5u against 4u on the inputs cancels the part that follows the gate voltage} 70 405 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 450 0 0 {name=M26 l=5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 420 0 1 {name=l121 lab=clk}
 C {lab_pin.sym} 380 450 0 0 {name=l122 lab=gaterefn}
 C {lab_pin.sym} 420 480 0 1 {name=l123 lab=clk}
 C {lab_pin.sym} 420 450 0 1 {name=l124 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 450 0 0 {name=M27 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 450 0 0 {name=M27 l=5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 420 0 1 {name=l125 lab=clk}
 C {lab_pin.sym} 780 450 0 0 {name=l126 lab=gaterefp}
 C {lab_pin.sym} 820 480 0 1 {name=l127 lab=clk}
 C {lab_pin.sym} 820 450 0 1 {name=l128 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 450 0 0 {name=M28 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 450 0 0 {name=M28 l=5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 420 0 1 {name=l129 lab=clk}
 C {lab_pin.sym} 1180 450 0 0 {name=l130 lab=gateinn}
 C {lab_pin.sym} 1220 480 0 1 {name=l131 lab=clk}
