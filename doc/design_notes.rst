@@ -774,10 +774,188 @@ signoff/cacfilteradc.toml flash --corner ss_1v08_m40c``, netlist before the vcm
 buffer, 2026-12-20) give 10.68 to 19.22 mV. The outer thresholds sit on average
 about 10 mV inside their taps (mean error +10 mV for the lowest, -10 mV for the
 highest), and the seeds' sigma of 4.5 to 6.7 mV adds to that. At tt_1v20_25c one
-of the CI run's ten seeds gives 20.98 mV, where the 4/1 um devices gave 3.15 to
-13.57 mV. A systematic part that grows with the tap points to a gain difference
-between the reference pair and the input pair. It was not yet separated from
-the latch offset, and the flash row stays on the pending list until it is.
+of the CI run's ten seeds gave 20.98 mV, where the 4/1 um devices gave 3.15 to
+13.57 mV.
+
+Without mismatch the same inward shift is there at tt_1v20_25c: errors of
++7.81, +5.08 and +2.36 mV for the three lower thresholds and the same with the
+opposite sign for the upper three (``signoff sim signoff/cacfilteradc.toml
+flash --corner tt_1v20_25c --samples 0``, 2026-12-21), so the thresholds sit
+about 2.6 % inside the taps. A smaller deck reproduces it: the ladder with its
+bias and vcm, all six comparators on v2, and a ramp of 0.5 mV per clock through
+the +300 mV threshold alone. It gave the same -7.81 mV in 2.7 min of CPU. With
+one change at a time (schematic, 2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - error of the +300 mV threshold (mV)
+   * - as the flash bench: real ladder, v2 through 2 kOhm, ramp centred on 0.55 VDD
+     - -7.81
+   * - ramp centred on the ladder (6.1 mV lower)
+     - -4.31
+   * - ideal taps at 0.55 VDD
+     - -3.00
+   * - ideal taps, v2 driven without the 2 kOhm
+     - +0.50
+   * - ideal taps, v2 driven without the 2 kOhm, ramp 10 mV above the taps
+     - -5.50
+   * - ideal taps, clocked dummies removed
+     - -10.50
+
+The comparator alone, with ideal taps and v2, is within the ramp's 0.5 mV
+step of its tap. The error therefore has three parts:
+
+- The ramp's common mode is 6.1 mV above the ladder's centre, because vcm
+  comes out 6.6 mV below 0.55 VDD at tt_1v20_25c. With the four input devices
+  on one tail, the pair at the high taps takes current from the pair at the low
+  taps as the common mode rises, and the outer threshold moved 0.6 mV per mV of
+  common mode. This gives 3.5 mV. In the loop, OTA2 holds v2 on vcm, so there
+  this part is only OTA2's common-mode offset.
+- The two outer taps are 1.3 to 1.6 mV low at the sampling edge from the kick
+  of the previous decision, about 1 mV more of the same common-mode error.
+- The gate currents that still flow when the clock rises depend on the gate
+  voltage. Through v2's 2 kOhm they leave v2 1.7 mV wider than the ramp near
+  the outer thresholds, while the taps, behind 2 pF, barely move. This is
+  3.5 mV, and it moves with the size of the clocked dummies: ideal taps gave
+  -10.5 mV without them, -3.0 mV with 2/4 um dummies, +0.5 mV with 2/5 um and
+  +5.0 mV with 2/6 um.
+
+The comparator now has one tail switch per pair (inp with refp, refn with inn),
+each 2/0.13 um in place of the shared 4/0.13 um. The pair at the high taps can
+no longer take the current of the other pair, and with ideal taps the outer
+threshold moves 0.35 mV per mV of common mode at tt_1v20_25c in place of 0.6.
+The dummies are 2/5 um, which cancels the part that follows the gate voltage.
+Their larger channel would slow the gate filters, so the filters' rppd is 65 um
+long (about 33 kOhm) in place of 70 um. The filter delay, read as the phase of
+the gate against v2 at 1 MHz with v2 behind 2 kOhm and the mean taken over the
+clock's two states, is 7.13 ns against 7.15 ns before (tt_1v20_25c), so the
+loop coefficients stay as they are. A shared tail with a precharge to vdda was
+tried as well, and gained only 1 mV. Tails of 0.5/1 um were worse than
+2/0.13 um (-7.81 mV against -5.81 mV in the small deck, dummies 2/4 um), and
+the cause was not looked for.
+
+The small deck gives, for the +300 mV threshold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner and ramp common mode
+     - before (mV)
+     - now (mV)
+   * - tt_1v20_25c, 0.55 VDD
+     - -7.81
+     - -3.31
+   * - ss_1v08_m40c, 0.55 VDD + 10 mV
+     - -23.38
+     - -18.38
+   * - ss_1v08_m40c, 0.55 VDD - 10 mV
+     - not run
+     - -1.38
+
+At ss_1v08_m40c the device at the lowest tap is close to weak inversion, and
+the split tail helps less there, 0.85 mV per mV of common mode against the
+pair's 0.35 at tt_1v20_25c. vcm sits 4.3 mV below 0.55 VDD at that corner, so
+the +10 mV case is a 14.7 mV common-mode error. The flash bench at
+ss_1v08_m40c with the ramp 10 mV up (``signoff sim signoff/cacfilteradc.toml
+flash --corner ss_1v08_m40c --samples 0 --at cmshift=0.01``, 2026-12-21) gives
+errors of +19.38, +11.63 and +3.88 mV and the same with the opposite sign above,
+a worst of 19.38 mV against 20 mV.
+
+The comparator bench with the split tail and the new dummies (``signoff sim
+signoff/cacfilteradc.toml comparator``, schematic, 2026-12-21), against the
+figures of the table above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - delay at 100 uV before (ns)
+     - now (ns)
+     - at a 30 mV step before (ns)
+     - now (ns)
+     - power now (uW)
+   * - tt_1v20_25c
+     - 2.71
+     - 2.64
+     - 1.43
+     - 1.40
+     - 9.74
+   * - ss_1v08_m40c
+     - 3.68
+     - 3.57
+     - 2.19
+     - 2.11
+     - 6.46
+
+The bench ran 20 min at tt_1v20_25c and 24 min at ss_1v08_m40c on one core.
+
+Ten seeds at tt_1v20_25c (``signoff sim signoff/cacfilteradc.toml flash
+--corner tt_1v20_25c``, schematic, 2026-12-21, about 15 min of one core a seed)
+give a worst error of 6.39 to 16.64 mV, against 9.30 to 20.98 mV before. Seed 3,
+which gave 20.98 mV, now gives 9.33 mV. Worst error by seed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - worst error (mV)
+     - 14.94
+     - 8.28
+     - 9.33
+     - 12.57
+     - 14.85
+     - 13.98
+     - 16.64
+     - 13.22
+     - 15.71
+     - 6.39
+
+Mean and sigma of each threshold's error over the ten seeds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - threshold (mV)
+     - -300
+     - -180
+     - -60
+     - +60
+     - +180
+     - +300
+   * - mean (mV)
+     - +3.58
+     - +5.73
+     - +0.45
+     - -1.25
+     - -1.33
+     - -5.38
+   * - sigma (mV)
+     - 4.75
+     - 7.01
+     - 6.53
+     - 8.86
+     - 6.10
+     - 6.07
+
+The means carry about 2 mV of uncertainty from ten seeds, and an inward part of
+about 3 to 5 mV remains at the outer thresholds, as the small deck's -3.31 mV
+shows. The random part is now the larger one: sigma is 4.8 to 8.9 mV against
+the 5 mV of the architecture's budget, and the two seeds over 15 mV (7 and 9)
+come from the +60 and -180 mV thresholds, not the outer ones. Bringing it down
+needs larger latch and input devices, which was not tried. The ten seeds at
+ss_1v08_m40c were not rerun with this comparator.
 
 The ladder's mirrors lost up to 6 % of current because the diode and output
 V_DS differed. Long L and a diode in strong inversion bring it to 4 % or less.
