@@ -855,8 +855,8 @@ The small deck gives, for the +300 mV threshold:
      - -1.38
 
 At ss_1v08_m40c the device at the lowest tap is close to weak inversion, and
-the split tail helps less there, 0.85 mV per mV of common mode against the
-pair's 0.35 at tt_1v20_25c. vcm sits 4.3 mV below 0.55 VDD at that corner, so
+the split tail helps less there: the two runs above differ by 17 mV for 20 mV
+of common mode. vcm sits 4.3 mV below 0.55 VDD at that corner, so
 the +10 mV case is a 14.7 mV common-mode error. The flash bench at
 ss_1v08_m40c with the ramp 10 mV up (``signoff sim signoff/cacfilteradc.toml
 flash --corner ss_1v08_m40c --samples 0 --at cmshift=0.01``, 2026-12-21) gives
