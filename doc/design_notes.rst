@@ -861,7 +861,8 @@ the +10 mV case is a 14.7 mV common-mode error. The flash bench at
 ss_1v08_m40c with the ramp 10 mV up (``signoff sim signoff/cacfilteradc.toml
 flash --corner ss_1v08_m40c --samples 0 --at cmshift=0.01``, 2026-12-21) gives
 errors of +19.38, +11.63 and +3.88 mV and the same with the opposite sign above,
-a worst of 19.38 mV against 20 mV.
+a worst of 19.38 mV against 20 mV. With the ramp 10 mV down
+(``--at cmshift=-0.01``) the worst is 3.38 mV.
 
 The comparator bench with the split tail and the new dummies (``signoff sim
 signoff/cacfilteradc.toml comparator``, schematic, 2026-12-21), against the
