@@ -141,8 +141,9 @@ signoff/dac.toml) of the date given; rows without a date cite the run of
        1.45 mV of its own tap; with stiff tap sources (``make
        review-flash_stiff``) within 2 mV of the nominal taps. Met: the tap
        decoupling holds the kickback (earlier comparator). Ten seeds in the CI
-       run of 2026-12-21, final comparator: 9.30 to 20.98 mV, seed 3 over
-       20 mV (pending list); every seed ran through.
+       run of 2026-12-21, comparator with one tail: 9.30 to 20.98 mV, seed 3
+       over 20 mV. With one tail switch per input pair (``signoff sim``,
+       2026-12-21): 6.39 to 16.64 mV, met; every seed ran through.
    * - DR-11
      - medium
      - At the outer thresholds at ss_1v08_m40c the low reference device is in
@@ -249,8 +250,9 @@ signoff/dac.toml) of the date given; rows without a date cite the run of
      - medium
      - At ss_1v08_m40c the outer flash thresholds moved about 2 mV per mV of
        v2 common mode; one of ten seeds gave 20.3 mV.
-     - Comparator input devices 2/4 um in place of 4/1 um, gate filters
-       36 kOhm (design notes, Flash).
+     - Comparator input devices 2/4 um in place of 4/1 um; one tail switch
+       per input pair, 2/5 um clocked dummies and 33 kOhm gate filters
+       (design notes, Flash).
      - ``make review-flash_cm``; ten flash seeds at each corner.
      - ``make review-flash_cm`` (schematic, 2026-12-20): worst error 2.57 mV
        at -10 mV and 19.43 mV at +10 mV common mode, met (before: 15.4 and
@@ -258,8 +260,12 @@ signoff/dac.toml) of the date given; rows without a date cite the run of
        vcm buffer): 10.68 to 19.22 mV, met. At tt_1v20_25c the CI run's seed 3
        gives 20.98 mV, missed (the 4/1 um devices gave 3.15 to 13.57 mV there);
        the outer thresholds sit about 10 mV inside their taps on average at
-       ss_1v08_m40c, a systematic part that the seeds add to. Ten seeds at
-       ss_1v08_125c and ff_1v32_m40c not run (CPU). Pending.
+       ss_1v08_m40c, a systematic part that the seeds add to. With one tail
+       switch per pair and 2/5 um dummies (schematic, 2026-12-21): ``make
+       review-flash_cm`` 3.38 mV at -10 mV and 19.38 mV at +10 mV, met; ten
+       seeds at tt_1v20_25c 6.39 to 16.64 mV, met. Ten seeds at ss_1v08_m40c
+       with this comparator, and at ss_1v08_125c and ff_1v32_m40c, not run
+       (CPU). Pending.
    * - R3-5
      - medium
      - A drawn DAC holding only the cells would leave the reference and

@@ -28,7 +28,7 @@ class Loop:
     i_fs: float = 80e-6        # main DAC, differential input current at code 3
     i2_fs: float = 10e-6       # DAC2 per side at code 3
     step: float = 0.12         # flash step, differential
-    flash_tau: float = 6.7e-9  # comparator input filter, 36 kOhm and 73 fF plus the gates
+    flash_tau: float = 6.7e-9  # comparator input filter, 33 kOhm and 73 fF plus the gate and its dummy
     delay: float = PERIOD / 2 + 1e-9   # DAC update after the sampling edge
 
     @property
