@@ -32,7 +32,10 @@ xdut inp inn ibias clk rst_n therm_0 therm_1 therm_2 therm_3 therm_4 therm_5
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 3.90625n 8u uic
+* a 2 ns maximum step: with the default 3.9 ns the run stopped with "timestep too
+* small" at 0.406 us at ff_1v32_m40c, during the supply ramp (Design notes,
+* Benches)
+tran 3.90625n 8u 0 2n uic
 let bias_gate = v(xdut.xbias.pgate)
 let dac_source_gate = v(xdut.vbp)
 let dac_sink_gate = v(xdut.vbn)
