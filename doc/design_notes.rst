@@ -456,6 +456,19 @@ Without a guess for vcm itself the first eight analyses converged and the
 first with 1 MOhm feedback did not, and the noise deck then lost its operating
 point at ss_1v08_m40c, so the static benches keep the vcm guess.
 
+The planted fault of the Miller capacitors (80 fF for 0.8 pF) makes both OTAs
+unstable in their loops. With the pseudo-transient as the only method, the
+faulty core oscillates and the pseudo-transient stops with "timestep too
+small" at every corner, so ota1_pm has no figure and the fault is not judged
+(CI run of commit 3c173be). On a copy of the project with the fault, ``optran
+1 1 1 10n 10u 0`` and ``optran 1 1 0 10n 10u 0`` (Newton and gmin stepping
+first) gave an operating point at tt_1v20_25c by gmin stepping, and ota1_pm
+of -36.96 deg, so the fault is caught there. On the clean project, ``optran 1
+1 0`` spent over 8 min of CPU on the first of the ten operating points at
+ss_1v08_m40c without an end, which would take the deck past its time-out. The
+deck keeps the pseudo-transient alone, and the fault stays on the pending
+list.
+
 DAC and drivers
 ---------------
 
@@ -1102,8 +1115,17 @@ about 3 to 5 mV remains at the outer thresholds, as the small deck's -3.31 mV
 shows. The random part is now the larger one: sigma is 4.8 to 8.9 mV against
 the 5 mV of the architecture's budget, and the two seeds over 15 mV (7 and 9)
 come from the +60 and -180 mV thresholds, not the outer ones. Bringing it down
-needs larger latch and input devices, which was not tried. The ten seeds at
-ss_1v08_m40c were not rerun with this comparator.
+needs larger latch and input devices, which was not tried.
+
+With this comparator the seeds at the slow corners spread wider (``signoff sim
+signoff/cacfilteradc.toml flash``, schematic, 2026-12-21). At ss_1v08_m40c the
+ten seeds give 12.32 to 25.04 mV, with seed 3 at 25.04 mV and seed 9 at
+20.03 mV over 20 mV; the earlier comparator gave 10.68 to 19.22 mV there. At
+ss_1v08_125c the ten seeds give 11.69 to 20.57 mV, seeds 7 (20.14 mV) and 9
+(20.57 mV) over.
+ff_1v32_m40c was not run. The locked row runs at tt_1v20_25c, but the
+architecture asks for ten seeds within 20 mV at each corner, so the random part
+has to come down further (pending list).
 
 The ladder's mirrors lost up to 6 % of current because the diode and output
 V_DS differed. Long L and a diode in strong inversion bring it to 4 % or less.
@@ -1372,6 +1394,24 @@ On the first 1.5 us of the tone at tt_1v20_25c the extracted core (1116
 coupling capacitors) took 9.2 min and the schematic core 8.4 min, so the
 extraction is not what doubled the tone's CPU time against the earlier
 27 to 30 min.
+
+With the split-tail comparator merged (CI run of 2026-12-21 on a clean clone,
+commit 3c173be), the tone gave -0.145 dB and 1.355 mW at tt_1v20_25c and
+-0.109 dB at ss_1v08_125c, and stopped at 11.43 us at ss_1v08_m40c (node clk_b)
+and at 9.45 us at ff_1v32_m40c (node inn). A copy of each stopped deck with a
+charge tolerance of 1e-16 was started and ended after 20 min of CPU to free the
+cores for the start-up runs, so its effect is unknown. The stops stay on the
+pending list.
+
+The same CI run's startup deck stopped with "timestep too small" at 0.406 us
+at ff_1v32_m40c (node ibias), during the supply ramp, with the default maximum
+step of 3.9 ns. On copies of that deck at ff_1v32_m40c a 0.5 ns maximum step ran
+past the stop (ended after 11 min of CPU, unfinished), gear with KLU and a
+0.5 ns maximum step ran through in about 12 min of wall time on a loaded machine
+(settled in 2.29 us), and a 2 ns maximum step ran through in about 3 min. The
+deck keeps 2 ns: ``signoff sim signoff/cacfilteradc.toml startup`` then settles
+in 2.72, 3.52, 3.45 and 2.27 us at tt_1v20_25c, ss_1v08_125c, ss_1v08_m40c and
+ff_1v32_m40c (2026-12-21).
 
 The tone run is also slow. On the first 1.5 us of the tone at tt_1v20_25c
 (operating point included, four runs side by side, 2026-12-20) the kept

@@ -78,12 +78,12 @@ signoff/dac.toml) of the date given; rows without a date cite the run of
      - Targets at ss_1v08_125c in each OTA's own loop; C3 for beta2 >= 0.75.
      - ota_loop at all four corners with the real C3 network, DAC2 and the six
        comparator inputs on v2.
-     - CI run of 2026-12-21: every OTA row met at tt_1v20_25c, ss_1v08_125c
-       and ff_1v32_m40c; no figure at ss_1v08_m40c, where the deck finds no
-       operating point (pending list). Against the plan's budget at
+     - CI run of 2026-12-21 (commit 3c173be): every OTA row met at all four
+       corners, with the operating point by a 10 us pseudo-transient (design
+       notes, OTA). Against the plan's budget at
        ss_1v08_125c (75 MHz, 60 deg, 60 dB): OTA1 75.8 MHz, 71.2 deg, 66.4 dB;
-       OTA2 67.0 MHz (short of the 75 MHz budget, above the 60 MHz row, for
-       the reason in the design notes, OTA), 71.8 deg, 66.0 dB. Lowest PM 60.5
+       OTA2 66.4 MHz (short of the 75 MHz budget, above the 60 MHz row, for
+       the reason in the design notes, OTA), 72.0 deg, 66.0 dB. Lowest PM 60.5
        deg (OTA1, ff_1v32_m40c).
    * - DR-6
      - medium
@@ -220,7 +220,11 @@ signoff/dac.toml) of the date given; rows without a date cite the run of
        of CPU each, four side by side). Ten flash seeds at tt_1v20_25c (CI run)
        and ten at ss_1v08_m40c (``signoff sim``) ran through. Cause found and
        met in the deck settings (design notes, Benches), which is a bound and
-       not a cure: the tone at tt_1v20_25c on the final netlist is pending.
+       not a cure. In the CI run of commit 3c173be (split-tail comparator,
+       no vcm guess) the tone ran through at tt_1v20_25c and ss_1v08_125c and
+       stopped at 11.43 us at ss_1v08_m40c and at 9.45 us at ff_1v32_m40c
+       (pending), and the startup deck stopped at 0.406 us at ff_1v32_m40c,
+       which a 2 ns maximum step mended.
    * - R3-2
      - medium
      - The bias outputs read 2.4 % high (drain-induced shift in the NMOS input
@@ -229,7 +233,9 @@ signoff/dac.toml) of the date given; rows without a date cite the run of
      - Tone at four corners on the extracted DAC core.
      - CI run (2026-12-21, extracted DAC core): -0.110 dB at
        ss_1v08_125c, +0.080 dB at ss_1v08_m40c and -0.265 dB at ff_1v32_m40c,
-       within the 0.3 dB aim; no figure at tt_1v20_25c (see R3-1). With the
+       within the 0.3 dB aim; no figure at tt_1v20_25c (see R3-1). CI run of
+       commit 3c173be: -0.145 dB at tt_1v20_25c and -0.109 dB at ss_1v08_125c;
+       no figure at ss_1v08_m40c and ff_1v32_m40c (see R3-1). With the
        new mirror alone (schematic, earlier comparator, 2026-12-20): -0.138,
        -0.047, +0.063 and -0.243 dB at the four corners.
    * - R3-3
@@ -242,7 +248,8 @@ signoff/dac.toml) of the date given; rows without a date cite the run of
      - Startup (schematic, 2026-12-20, ``signoff sim``) with the buffered vcm:
        2.72, 3.52, 3.45 and 2.26 us at tt_1v20_25c, ss_1v08_125c, ss_1v08_m40c
        and ff_1v32_m40c, met with the 4 us aim (before: 3.26, 4.32, 4.18 and
-       3.15 us). At the crossed corners 2.51 to 3.12 us, and 4.59 us at
+       3.15 us). With the split-tail comparator and a 2 ns maximum step
+       (2026-12-21): 2.72, 3.52, 3.45 and 2.27 us. At the crossed corners 2.51 to 3.12 us, and 4.59 us at
        ff_1v08_125c, set by the DAC sink gate line. The cause was vcm, the DAC's
        park node: the parked cells' source-sink difference (up to 75 uA during
        the ramp) pulled the divider 10 to 30 mV low (design notes, Bias).
@@ -264,8 +271,9 @@ signoff/dac.toml) of the date given; rows without a date cite the run of
        switch per pair and 2/5 um dummies (schematic, 2026-12-21): ``make
        review-flash_cm`` 3.38 mV at -10 mV and 19.38 mV at +10 mV, met; ten
        seeds at tt_1v20_25c 6.39 to 16.64 mV, met. Ten seeds at ss_1v08_m40c
-       with this comparator, and at ss_1v08_125c and ff_1v32_m40c, not run
-       (CPU). Pending.
+       give 12.32 to 25.04 mV and at ss_1v08_125c 11.69 to 20.57 mV, two
+       seeds over 20 mV at each, missed; ff_1v32_m40c not run (CPU).
+       Pending.
    * - R3-5
      - medium
      - A drawn DAC holding only the cells would leave the reference and
@@ -294,7 +302,9 @@ signoff/dac.toml) of the date given; rows without a date cite the run of
        45 min.
      - CPU of every tone run and of ``.ci/run``.
      - Tone (CI run, 8 cores, extracted DAC core): 61 min at ss_1v08_125c, 61 min at ss_1v08_m40c and 72 min at ff_1v32_m40c of one core (each run single-threaded, its CPU time within a minute of its wall time); the run
-       at tt_1v20_25c stops after 4 min. The CI run took 101 min. On the
+       at tt_1v20_25c stops after 4 min. The CI run took 101 min. CI run of
+       commit 3c173be: 65 min at tt_1v20_25c and 59 min at ss_1v08_125c of
+       wall time, one run a core; the whole run took 96 min. On the
        first 1.5 us of the tone the kept settings took 556 s of CPU, a 1 ns
        maximum step 517 s and a transient tolerance of 20 458 s (design notes,
        Benches). Missed: the tone takes about twice its budget and CI runs

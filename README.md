@@ -22,33 +22,35 @@ resistance. It runs from 1.08 to 1.32 V and -40 to 125 C at a 32 MHz clock.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone on
-2026-12-21 (`make test`, which runs `signoff run` on signoff/cacfilteradc.toml
-and signoff/dac.toml). The tone and dac_match benches, which hold the main DAC, simulate the drawn
+The figures below come from one run of `.ci/run` on a clean clone of commit
+3c173be on 2026-12-21 (`make test`, which runs `signoff run` on
+signoff/cacfilteradc.toml and signoff/dac.toml), except the start-up row (2). The tone and dac_match benches, which hold the main DAC, simulate the drawn
 core's extraction, with its fingers merged back into schematic devices; every
 other figure is from the schematic. Rows not met and parts
 not built stand in signoff/pending, with their reasons.
 
 | row | limit | tt_1v20_25c | ss_1v08_125c | ss_1v08_m40c | ff_1v32_m40c |
 |---|---|---|---|---|---|
-| gain error, 60 uA peak at 100 kHz (tone, extracted) | within +-1 dB | no figure (1) | -0.110 dB | +0.080 dB | -0.265 dB |
-| power, both supplies (tone, extracted) | at most 2.2 mW | no figure (1) | | | |
-| OTA1 UGF / PM in its loop (ota_loop) | 60 MHz / 55 deg | 129.0 / 68.8 | 75.8 / 71.2 | no figure (2) | 200.0 / 60.5 |
-| OTA1 DC gain | 55 dB | 70.1 | 66.4 | no figure (2) | 73.0 |
-| OTA2 UGF / PM in its loop | 60 MHz / 55 deg | 110.3 / 71.8 | 67.0 / 71.8 | no figure (2) | 166.2 / 66.8 |
-| OTA2 DC gain | 55 dB | 69.7 | 66.0 | no figure (2) | 72.7 |
-| OTA1 / OTA2 common-mode PM | 45 deg | 71.6 / 60.8 | 77.5 / 65.3 | no figure (2) | 61.8 / 52.6 |
-| start-up, settled within 2 % (startup) | at most 5 us | 2.72 us | 3.52 us | 3.45 us | 2.26 us |
+| gain error, 60 uA peak at 100 kHz (tone, extracted) | within +-1 dB | -0.145 dB | -0.109 dB | no figure (1) | no figure (1) |
+| power, both supplies (tone, extracted) | at most 2.2 mW | 1.355 mW | | | |
+| OTA1 UGF / PM in its loop (ota_loop) | 60 MHz / 55 deg | 129.0 / 68.8 | 75.8 / 71.2 | 176.1 / 73.4 | 200.0 / 60.5 |
+| OTA1 DC gain | 55 dB | 70.1 | 66.4 | 71.1 | 73.0 |
+| OTA2 UGF / PM in its loop | 60 MHz / 55 deg | 109.4 / 72.0 | 66.4 / 72.0 | 143.6 / 78.9 | 165.0 / 67.1 |
+| OTA2 DC gain | 55 dB | 69.7 | 66.0 | 70.8 | 72.7 |
+| OTA1 / OTA2 common-mode PM | 45 deg | 71.6 / 60.7 | 77.4 / 65.2 | 73.2 / 63.3 | 61.8 / 52.5 |
+| start-up, settled within 2 % (startup) (2) | at most 5 us | 2.72 us | 3.52 us | 3.45 us | 2.27 us |
 | input noise 1 to 100 kHz at zero code, estimate (noise) | at most 15 nA | 3.73 nA | 4.79 nA | 3.28 nA | 3.02 nA |
-| worst flash threshold error, 10 seeds (flash) | at most 20 mV | 20.98 mV (3) | | | |
+| worst flash threshold error, 10 seeds (flash) | at most 20 mV | 16.64 mV (3) | | | |
 | worst DAC cell against the mean, 10 seeds (dac_match, extracted) | at most 0.15 % | 0.0729 % | | | |
 | SNDR, model agreement, encoder rows | | not built yet | | | |
 
-(1) The tone run stops with "timestep too small" at 0.611 us, 2 ns after a
-comparator clock edge (design notes, Benches).
-(2) The ota_loop deck finds no operating point for its first analysis there
-(design notes, OTA).
-(3) Seed 3; the other nine give 9.30 to 17.31 mV.
+(1) The tone run stops with "timestep too small", at 11.43 us at ss_1v08_m40c
+and at 9.45 us at ff_1v32_m40c (design notes, Benches).
+(2) In that CI run the startup deck stopped with "timestep too small" at
+0.406 us at ff_1v32_m40c. With a 2 ns maximum step in the deck, `signoff sim
+signoff/cacfilteradc.toml startup` gives the figures shown at the four corners
+(2026-12-21, design notes, Benches).
+(3) Seed 7; the ten seeds give 6.39 to 16.64 mV.
 
 The drawn DAC core (signoff/dac.toml, same run) passes DRC and LVS, its
 extraction simulates in dac_match within the locked limits, and the planted
@@ -76,7 +78,7 @@ its fitted fundamental and the nominal tone.
 | comparator | StrongARM latch with signal and reference pairs, filtered gates, NOR SR latch behind inverters, output inverters | xschem/comparator.sch |
 | ladder | rppd ladder centred on vcm, fed by mirrored currents, decoupled taps | xschem/ladder.sch |
 | bias | mirrors the 10 uA at ibias to every block through a self-cascoded input mirror | xschem/bias.sch |
-| vcm | rppd divider at 0.55 VDD | xschem/vcm.sch |
+| vcm | rppd divider at 0.55 VDD, buffered by an NMOS-pair error amplifier with a push-pull output and 10 pF | xschem/vcm.sch |
 | Rauch integrator, inner integrator, flash | R1, C1, C2, Rcm; Rin2, C3; ladder and six comparators | spice/rauch.spice, spice/inner.spice, spice/flash.spice |
 | top level | blocks, clock buffers of kit cells, the encoder's gate netlist | spice/cacfilteradc.spice |
 | encoder | thermometer to three-way controls, registered on the falling edge | rtl/encoder.sv |
@@ -102,7 +104,7 @@ Two commands set up and run it on a fresh machine:
     make test    # what CI runs: pytest, then signoff run on each configuration in signoff/
 
 `.ci/run` installs what the project uses and calls `make test`; on 8 cores it
-took 101 min on 2026-12-21, most of it the tone runs and the planted OTA fault, whose ota_loop run at ss_1v08_m40c spends its time on the failing operating point. `make review`
+took 96 min on 2026-12-21, most of it the tone runs and the planted OTA fault. `make review`
 repeats the recorded design-review runs (Design review).
 
 The project needs these tools on the path: ngspice, xschem, Yosys with read_slang,
