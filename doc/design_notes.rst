@@ -1123,7 +1123,7 @@ ten seeds give 12.32 to 25.04 mV, with seed 3 at 25.04 mV and seed 9 at
 20.03 mV over 20 mV; the earlier comparator gave 10.68 to 19.22 mV there. At
 ss_1v08_125c the ten seeds give 11.69 to 20.57 mV, seeds 7 (20.14 mV) and 9
 (20.57 mV) over.
-ff_1v32_m40c was not run. The locked row runs at tt_1v20_25c, but the
+At ff_1v32_m40c the ten seeds give 5.94 to 17.76 mV, met. The locked row runs at tt_1v20_25c, but the
 architecture asks for ten seeds within 20 mV at each corner, so the random part
 has to come down further (pending list).
 

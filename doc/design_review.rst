@@ -272,8 +272,8 @@ signoff/dac.toml) of the date given; rows without a date cite the run of
        review-flash_cm`` 3.38 mV at -10 mV and 19.38 mV at +10 mV, met; ten
        seeds at tt_1v20_25c 6.39 to 16.64 mV, met. Ten seeds at ss_1v08_m40c
        give 12.32 to 25.04 mV and at ss_1v08_125c 11.69 to 20.57 mV, two
-       seeds over 20 mV at each, missed; ff_1v32_m40c not run (CPU).
-       Pending.
+       seeds over 20 mV at each, missed; at ff_1v32_m40c 5.94 to 17.76 mV,
+       met. Pending.
    * - R3-5
      - medium
      - A drawn DAC holding only the cells would leave the reference and
