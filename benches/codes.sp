@@ -38,9 +38,7 @@ rdc2n v2n s2n 1meg
 .control
 set num_threads=1
 
-* operating point by a 10 us pseudo-transient of 10 ns steps: Newton, gmin and
-* source stepping fail on the whole core at ss_1v08_m40c, and a shorter one ends
-* inside the start-up (Design notes, OTA)
+* operating point by pseudo-transient, as Newton fails at ss_1v08_m40c (Design notes, OTA)
 optran 0 0 0 10n 10u 0
 foreach state 1 2 3
   if $state = 1
