@@ -465,9 +465,13 @@ small" at every corner, so ota1_pm has no figure and the fault is not judged
 first) gave an operating point at tt_1v20_25c by gmin stepping, and ota1_pm
 of -36.96 deg, so the fault is caught there. On the clean project, ``optran 1
 1 0`` spent over 8 min of CPU on the first of the ten operating points at
-ss_1v08_m40c without an end, which would take the deck past its time-out. The
-deck keeps the pseudo-transient alone, and the fault stays on the pending
-list.
+ss_1v08_m40c without an end, which would take the deck past its time-out. With
+Newton alone ahead of the pseudo-transient (``optran 1 0 0 10n 10u 0``, copy of
+the project with the fault, ``signoff sim ... ota_loop``, 2026-12-21), Newton
+failed at tt_1v20_25c, after a singular-matrix warning at the node between
+two rppd pieces of a DAC sink unit, and the pseudo-transient then stopped as
+before, so gmin stepping is what finds the faulty operating point. The deck
+keeps the pseudo-transient alone, and the fault stays on the pending list.
 
 DAC and drivers
 ---------------
@@ -1412,6 +1416,31 @@ past the stop (ended after 11 min of CPU, unfinished), gear with KLU and a
 deck keeps 2 ns: ``signoff sim signoff/cacfilteradc.toml startup`` then settles
 in 2.72, 3.52, 3.45 and 2.27 us at tt_1v20_25c, ss_1v08_125c, ss_1v08_m40c and
 ff_1v32_m40c (2026-12-21).
+
+The tone decks of ``signoff sim signoff/cacfilteradc.toml tone`` at
+ss_1v08_m40c and ff_1v32_m40c (commit d0af4d6, extracted core, 2026-12-21)
+were copied and changed one setting at a time, eight to ten runs side by side
+on 8 cores:
+
+- unchanged, ff_1v32_m40c stopped at 9.455 us (node inn), the instant of the
+  CI run, after 49.5 min of CPU, so a stop repeats exactly on the same netlist
+  and settings;
+- a 0.25 ns maximum step ran through at ff_1v32_m40c (-0.243 dB, 74 min of
+  CPU) and stopped at 8.832 us at ss_1v08_m40c (node clk_b);
+- a relative tolerance of 1e-4 ran 100 min of CPU at both corners without a
+  stop and was ended unfinished to free the cores for CI;
+- a transient tolerance of 1 in place of 7 ran 48 min of CPU at both corners
+  without a stop and was ended for the same reason;
+- a charge tolerance of 1e-16 ran 130 min of CPU at both corners without a
+  stop and was ended unfinished.
+
+ngspice in batch mode prints nothing while a transient runs, so the loop time
+that the ended runs reached is not known. The relative and charge tolerances
+ran longer than a whole tone with the kept settings (about an hour) and had not
+finished, so a tone with either needs more than the bench's 120 min time-out.
+The transient tolerance was ended before its cost could be told. None of them
+is kept, and a run that finishes would only show that one netlist runs
+through.
 
 The tone run is also slow. On the first 1.5 us of the tone at tt_1v20_25c
 (operating point included, four runs side by side, 2026-12-20) the kept

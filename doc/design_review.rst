@@ -224,7 +224,12 @@ signoff/dac.toml) of the date given; rows without a date cite the run of
        no vcm guess) the tone ran through at tt_1v20_25c and ss_1v08_125c and
        stopped at 11.43 us at ss_1v08_m40c and at 9.45 us at ff_1v32_m40c
        (pending), and the startup deck stopped at 0.406 us at ff_1v32_m40c,
-       which a 2 ns maximum step mended.
+       which a 2 ns maximum step mended. Copies of the stopped tone decks
+       (2026-12-21): the unchanged deck stops at the same instant, a 0.25 ns
+       maximum step ran through at ff_1v32_m40c (-0.243 dB) and stopped at
+       8.83 us at ss_1v08_m40c, and tighter relative, transient and charge
+       tolerances ran 48 to 130 min of CPU without a stop and were ended
+       unfinished (design notes, Benches). Missed, pending.
    * - R3-2
      - medium
      - The bias outputs read 2.4 % high (drain-induced shift in the NMOS input
@@ -304,7 +309,12 @@ signoff/dac.toml) of the date given; rows without a date cite the run of
      - Tone (CI run, 8 cores, extracted DAC core): 61 min at ss_1v08_125c, 61 min at ss_1v08_m40c and 72 min at ff_1v32_m40c of one core (each run single-threaded, its CPU time within a minute of its wall time); the run
        at tt_1v20_25c stops after 4 min. The CI run took 101 min. CI run of
        commit 3c173be: 65 min at tt_1v20_25c and 59 min at ss_1v08_125c of
-       wall time, one run a core; the whole run took 96 min. On the
+       wall time, one run a core; the whole run took 96 min. CI run of
+       commit d0af4d6 (three more runs sharing the cores for its first
+       40 min): 65 min of CPU at tt_1v20_25c and 60 min at ss_1v08_125c, and
+       59 and 50 min up to the stops at ss_1v08_m40c and ff_1v32_m40c; the
+       whole run took 111 min, of which the planted OTA fault's four runs,
+       which end without a figure, took 30 min. On the
        first 1.5 us of the tone the kept settings took 556 s of CPU, a 1 ns
        maximum step 517 s and a transient tolerance of 20 458 s (design notes,
        Benches). Missed: the tone takes about twice its budget and CI runs
@@ -354,63 +364,78 @@ not hold vcm).
      - OTA2 UGF / PM (MHz / deg)
      - noise, zero code (nA)
      - I_P - I_N, nominal (%)
+     - flash worst error, nominal (mV)
    * - sf_1v08_m40c
      - 3.09
      - 170.8 / 68.6
      - 146.3 / 72.4
      - 3.20
      - +0.022
+     - 8.77
    * - sf_1v08_125c
      - 3.11
      - 80.2 / 65.3
      - 72.6 / 65.9
      - 4.68
      - -0.054
+     - stops (2)
    * - fs_1v08_m40c
      - 2.77
      - 179.7 / 67.2
      - 152.8 / 71.8
      - 3.16
      - +0.029
+     - 10.88
    * - fs_1v08_125c
      - 3.07
      - 81.7 / 64.2
      - 73.7 / 65.2
      - 4.62
      - -0.206
+     - 0.95
    * - ff_1v08_125c
      - 4.59
      - 86.3 / 57.4
      - 77.6 / 58.9
      - 4.51
      - -0.442
+     - stops (2)
    * - ss_1v32_m40c
      - 3.04
      - 207.6 / 70.3 (1)
      - 169.4 / 77.3 (1)
      - no operating point
      - +0.026
+     - 4.42
    * - ff_1v32_m40c_wcs
      - 2.51
      - 238.4 / 63.9
      - 198.4 / 72.2
      - 3.13
      - +0.029
+     - 2.93
    * - ss_1v08_125c_bcs
      - 3.12
      - 75.7 / 56.1
      - 69.3 / 56.6
      - 4.73
      - -0.029
+     - 11.65
    * - ss_1v08_m40c_bcs
      - 3.04
      - 158.8 / 63.0
      - 138.3 / 66.0
      - 3.19 (1)
      - +0.014
+     - 23.73
 
 (1) With the static benches' 10 us pseudo-transient for the operating point
 (design notes, OTA), ``signoff sim review/crossed.toml`` on 2026-12-21.
+(2) The flash bench stopped with "timestep too small", at 5.58 us at
+sf_1v08_125c and at 6.99 us at ff_1v08_125c.
+
+The flash column is from ``signoff sim review/crossed.toml flash`` on
+2026-12-21 (split-tail comparator, schematic, no mismatch, one corner a run).
 
 Every OTA DC gain is 64.7 dB or more and every common-mode phase margin 58.9
 deg or more where the deck ran. What failed:
@@ -428,5 +453,10 @@ deg or more where the deck ran. What failed:
 - The nominal I_P - I_N of -0.44 % at ff_1v08_125c exceeds the 0.3 % that DR-2
   aims at (no row judges it). Listed as a miss (pending list,
   crossed_dac_imbalance).
-- The flash: not run at the crossed corners, at about 15 min of one core
-  each (pending list, crossed_flash).
+- The flash stopped with "timestep too small" at sf_1v08_125c and
+  ff_1v08_125c, the whole-loop transient's failure (R3-1). At
+  ss_1v08_m40c_bcs the outer thresholds sit 22.7 and 23.7 mV inside their
+  taps (263 mV apart) without mismatch, against the 20 mV row. The inward
+  shift grows at the cold corners (8.8 mV at sf_1v08_m40c, 10.9 mV at
+  fs_1v08_m40c), as at ss_1v08_m40c (R3-4), and its cause at this corner was
+  not looked into. Both are listed as misses (pending list, crossed_flash).

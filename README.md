@@ -23,8 +23,8 @@ resistance. It runs from 1.08 to 1.32 V and -40 to 125 C at a 32 MHz clock.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-3c173be on 2026-12-21 (`make test`, which runs `signoff run` on
-signoff/cacfilteradc.toml and signoff/dac.toml), except the start-up row (2). The tone and dac_match benches, which hold the main DAC, simulate the drawn
+d0af4d6 on 2026-12-21 (`make test`, which runs `signoff run` on
+signoff/cacfilteradc.toml and signoff/dac.toml). The tone and dac_match benches, which hold the main DAC, simulate the drawn
 core's extraction, with its fingers merged back into schematic devices; every
 other figure is from the schematic. Rows not met and parts
 not built stand in signoff/pending, with their reasons.
@@ -38,19 +38,15 @@ not built stand in signoff/pending, with their reasons.
 | OTA2 UGF / PM in its loop | 60 MHz / 55 deg | 109.4 / 72.0 | 66.4 / 72.0 | 143.6 / 78.9 | 165.0 / 67.1 |
 | OTA2 DC gain | 55 dB | 69.7 | 66.0 | 70.8 | 72.7 |
 | OTA1 / OTA2 common-mode PM | 45 deg | 71.6 / 60.7 | 77.4 / 65.2 | 73.2 / 63.3 | 61.8 / 52.5 |
-| start-up, settled within 2 % (startup) (2) | at most 5 us | 2.72 us | 3.52 us | 3.45 us | 2.27 us |
+| start-up, settled within 2 % (startup) | at most 5 us | 2.72 us | 3.52 us | 3.45 us | 2.27 us |
 | input noise 1 to 100 kHz at zero code, estimate (noise) | at most 15 nA | 3.73 nA | 4.79 nA | 3.28 nA | 3.02 nA |
-| worst flash threshold error, 10 seeds (flash) | at most 20 mV | 16.64 mV (3) | | | |
+| worst flash threshold error, 10 seeds (flash) | at most 20 mV | 16.64 mV (2) | | | |
 | worst DAC cell against the mean, 10 seeds (dac_match, extracted) | at most 0.15 % | 0.0729 % | | | |
 | SNDR, model agreement, encoder rows | | not built yet | | | |
 
 (1) The tone run stops with "timestep too small", at 11.43 us at ss_1v08_m40c
 and at 9.45 us at ff_1v32_m40c (design notes, Benches).
-(2) In that CI run the startup deck stopped with "timestep too small" at
-0.406 us at ff_1v32_m40c. With a 2 ns maximum step in the deck, `signoff sim
-signoff/cacfilteradc.toml startup` gives the figures shown at the four corners
-(2026-12-21, design notes, Benches).
-(3) Seed 7; the ten seeds give 6.39 to 16.64 mV.
+(2) Seed 7; the ten seeds give 6.39 to 16.64 mV.
 
 The drawn DAC core (signoff/dac.toml, same run) passes DRC and LVS, its
 extraction simulates in dac_match within the locked limits, and the planted
