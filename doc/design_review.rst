@@ -229,7 +229,12 @@ signoff/dac.toml) of the date given; rows without a date cite the run of
        maximum step ran through at ff_1v32_m40c (-0.243 dB) and stopped at
        8.83 us at ss_1v08_m40c, and tighter relative, transient and charge
        tolerances ran 48 to 130 min of CPU without a stop and were ended
-       unfinished (design notes, Benches). Missed, pending.
+       unfinished (design notes, Benches). On commit c9d5760, schematic
+       except the extracted DAC core (2026-12-21): ``make review-step`` ran
+       both signs through (mean code +-0.742); of ``make review-f0`` the
+       three 3 MHz runs and the 2 kOhm 1.4 MHz run ran through, and the
+       1.4 MHz runs stopped at 1.99 us with 0.5 kOhm and at 6.24 us with
+       1 kOhm (node inn). Missed, pending.
    * - R3-2
      - medium
      - The bias outputs read 2.4 % high (drain-induced shift in the NMOS input
