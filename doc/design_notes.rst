@@ -1131,6 +1131,15 @@ At ff_1v32_m40c the ten seeds give 5.94 to 17.76 mV, met. The locked row runs at
 architecture asks for ten seeds within 20 mV at each corner, so the random part
 has to come down further (pending list).
 
+Without mismatch at the crossed corners (``signoff sim review/crossed.toml
+flash``, schematic, 2026-12-21) the outer thresholds sit 8.8 mV inside their
+taps at sf_1v08_m40c and 10.9 mV at fs_1v08_m40c, and 22.7 and 23.7 mV inside
+at ss_1v08_m40c_bcs, where the taps are 263 mV apart, against the 20 mV row.
+The inward shift grows at the cold corners as at ss_1v08_m40c, and its cause at
+ss_1v08_m40c_bcs was not looked into. At sf_1v08_125c and ff_1v08_125c the
+bench stopped with "timestep too small" (Benches). Both stand on the pending
+list (crossed_flash).
+
 The ladder's mirrors lost up to 6 % of current because the diode and output
 V_DS differed. Long L and a diode in strong inversion bring it to 4 % or less.
 
@@ -1441,6 +1450,12 @@ finished, so a tone with either needs more than the bench's 120 min time-out.
 The transient tolerance was ended before its cost could be told. None of them
 is kept, and a run that finishes would only show that one netlist runs
 through.
+
+On the same netlist with the kept settings (``make review-step`` and ``make
+review-f0``, tt_1v20_25c, extracted core, 2026-12-21) both step runs ran
+through, as did the three f0 runs at 3 MHz and the one at 1.4 MHz with 2 kOhm.
+The 1.4 MHz f0 runs with 0.5 and 1 kOhm stopped at 1.99 and 6.24 us (node
+inn), so the f0 runs no longer all run through (pending list, f0_transistor).
 
 The tone run is also slow. On the first 1.5 us of the tone at tt_1v20_25c
 (operating point included, four runs side by side, 2026-12-20) the kept
