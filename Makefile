@@ -52,12 +52,19 @@ layout-png: build/layout/dac_core.gds layout/plot_layout.py
 	$(KLAYOUT) -r layout/plot_layout.py
 
 .PHONY: test pytest signoff sim clean
+# both configurations side by side, each with its own log
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: all
 	$(PYTHON) -m pytest -q
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/test
+	@pids=""; for config in $(CONFIGS); do \
+	  log=build/test/$$(basename $$config .toml).log; \
+	  ( start=$$(date +%s); signoff run $$config >$$log 2>&1; status=$$?; \
+	    echo "signoff run $$config: $$(( $$(date +%s) - start )) s of wall time" >>$$log; exit $$status ) & \
+	  pids="$$pids $$!"; \
 	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/test/$$(basename $$config .toml).log; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 pytest:
