@@ -471,7 +471,66 @@ the project with the fault, ``signoff sim ... ota_loop``, 2026-12-21), Newton
 failed at tt_1v20_25c, after a singular-matrix warning at the node between
 two rppd pieces of a DAC sink unit, and the pseudo-transient then stopped as
 before, so gmin stepping is what finds the faulty operating point. The deck
-keeps the pseudo-transient alone, and the fault stays on the pending list.
+keeps the pseudo-transient alone, and the planted fault was moved to the zero
+resistors.
+
+The planted circuit fault (2026-12-21) enters the zero resistors RZp and RZn
+10 um wide instead of 1 um, an extra digit in the width field that the
+schematic's 1.6k label does not show. Each is then 0.163 kOhm in place of
+1.61 kOhm (rppd at tt, 27 C, an operating point of the resistors alone), below
+the 0.58 kOhm of 1/gm of the driver MN3p at tt_1v20_25c, so the compensation
+zero moves into the right half plane. Both OTAs lose 29 to 40 deg of phase
+margin but stay stable, the pseudo-transient runs through at every corner, and
+the gain rows keep their figures to the last digit. ota1_pm misses by 15.7 deg
+or more at every corner, and ota2_pm misses as well. ``signoff sim
+signoff/cacfilteradc.toml ota_loop --corner CORNER``, schematic, in this
+project and in a copy of it with the patch applied and ``make netlist`` rerun:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - OTA1 PM (deg), clean / fault
+     - OTA2 PM (deg), clean / fault
+     - OTA1 UGF (MHz), clean / fault
+     - CPU (s), clean / fault
+   * - tt_1v20_25c
+     - 68.84 / 32.24
+     - 72.03 / 38.35
+     - 129.0 / 111.1
+     - 193 / 201
+   * - ss_1v08_125c
+     - 71.18 / 39.31
+     - 71.99 / 43.20
+     - 75.8 / 71.4
+     - 162 / 167
+   * - ss_1v08_m40c
+     - 73.39 / 33.66
+     - 78.88 / 39.49
+     - 176.1 / 121.5
+     - 201 / 193
+   * - ff_1v32_m40c
+     - 60.49 / 23.94
+     - 67.10 / 32.33
+     - 200.0 / 158.2
+     - 226 / 264
+
+The four faulty runs take 825 s of CPU in all, and the slowest corner takes
+264 s, which sets the time when the corners run side by side. The faults
+check on a configuration that holds the ota_loop bench alone (``signoff run
+... --only faults -j 2``) reported the fault caught by ota1_pm at all four
+corners. Each of the deck's ten analyses repeats the 10 us pseudo-transient for
+its own operating point. That operating point alone took 17.4 s of CPU at
+tt_1v20_25c, against 19.3 s for each analysis of the deck, so a run costs 2.7
+to 4.4 min of one core (table above) while the pseudo-transient is needed.
+
+Two other slips were run on copies of the deck's netlist with the OTA1 loop
+alone. The Miller capacitors at 23 um by 230 um (7.96 pF for 0.80 pF) gave a
+UGF of 16.1 MHz at tt_1v20_25c and 33.0 MHz at ff_1v32_m40c, which ota1_ugf
+would catch, but the phase margin read there (131 and 139 deg) comes from a
+crossing next to the moved zero and means little. The zero resistors at 0.6 um
+long (0.224 kOhm) gave 26.8 deg at ff_1v32_m40c and 40.7 deg at ss_1v08_125c,
+much as the wide resistors do.
 
 DAC and drivers
 ---------------
