@@ -45,6 +45,57 @@ def flip_threshold(inputs, decisions):
     return 0.5 * (inputs[last_low] + inputs[last_low + 1])
 
 
+def read_windows(path):
+    """First and last clock of each comparator's fine ramp, in comparator order."""
+    windows = []
+    with open(path) as handle:
+        if handle.readline().split() != ["comparator", "first", "last"]:
+            raise ValueError(f"{path} has an unknown header")
+        for line in handle:
+            try:
+                comparator, first, last = (int(field) for field in line.split())
+            except ValueError as error:
+                raise ValueError(f"{path} has a row that is not three whole numbers") from error
+            if comparator != len(windows) or not 0 <= first < last:
+                raise ValueError(f"{path} row {line.strip()!r} is out of order")
+            windows.append((first, last))
+    if len(windows) != 6:
+        raise ValueError(f"{path} needs six windows")
+    return windows
+
+
+def window_thresholds(inputs, decisions, windows, step):
+    """Threshold of each comparator from the ramp through its own window.
+
+    inputs holds the ramp at every clock's decision and decisions one row of
+    booleans per comparator. Within a window the ramp must rise by step each
+    clock, its own comparator must start low and end high, and every other
+    comparator must stay high if it lies below and low if above.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool)
+    if decisions.shape != (6, len(inputs)) or len(windows) != 6:
+        raise ValueError("need six decision rows as long as the inputs, and six windows")
+    thresholds = []
+    for index, (first, last) in enumerate(windows):
+        if first < 0 or last >= len(inputs) or last - first < 2:
+            raise ValueError(f"window {index} lies outside the record")
+        if index and first <= windows[index - 1][1]:
+            raise ValueError(f"window {index} overlaps the one before")
+        ramp = inputs[first:last + 1]
+        if not np.allclose(np.diff(ramp), step, rtol=0.05, atol=0):
+            raise ValueError(f"the ramp in window {index} does not rise by {step} V a clock")
+        own = decisions[index, first:last + 1]
+        if own[0] or not own[-1]:
+            raise ValueError(f"comparator {index} does not flip within its window")
+        for other in range(6):
+            expected = other < index
+            if other != index and np.any(decisions[other, first:last + 1] != expected):
+                raise ValueError(f"comparator {other} is not {'high' if expected else 'low'} in window {index}")
+        thresholds.append(flip_threshold(ramp, own))
+    return np.array(thresholds)
+
+
 def worst_error(measured, ideal):
     """Largest absolute threshold error, and the comparator index that has it."""
     errors = np.asarray(measured, dtype=float) - np.asarray(ideal, dtype=float)

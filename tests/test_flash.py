@@ -94,3 +94,76 @@ def test_read_taps_keeps_names_and_rejects_a_garbled_table(tmp_path):
         bad.write_text(text)
         with pytest.raises(ValueError):
             read_taps(bad)
+
+
+def windowed_record(flips, step=0.002):
+    """Six ramps of nine clocks after one settling clock each, every comparator flipping at its own input."""
+    from flash import NOMINAL_STEPS
+    inputs, windows = [], []
+    for centre in NOMINAL_STEPS * 0.12:
+        inputs.append(centre - 0.01)
+        first = len(inputs)
+        inputs.extend(centre - 0.009 + step * np.arange(9))
+        windows.append((first, len(inputs) - 1))
+    inputs = np.array(inputs)
+    decisions = np.array([inputs > flip for flip in flips])
+    return inputs, decisions, windows
+
+
+def test_window_thresholds_find_each_flip_at_the_midpoint():
+    from flash import window_thresholds
+    flips = [-0.3023, -0.1751, -0.0619, 0.0581, 0.1807, 0.3052]
+    inputs, decisions, windows = windowed_record(flips)
+    measured = window_thresholds(inputs, decisions, windows, 0.002)
+    # ramp samples sit at odd millivolts, so each threshold is the even millivolt between
+    assert measured == pytest.approx([-0.302, -0.176, -0.062, 0.058, 0.18, 0.306], abs=1e-9)
+
+
+def test_window_thresholds_fail_a_flip_outside_its_window():
+    from flash import window_thresholds
+    # below the first sample of window 2, then above the last sample of window 4
+    for flips in ([-0.3, -0.18, -0.0695, 0.06, 0.18, 0.3], [-0.3, -0.18, -0.06, 0.06, 0.1885, 0.3]):
+        inputs, decisions, windows = windowed_record(flips)
+        with pytest.raises(ValueError, match="does not flip"):
+            window_thresholds(inputs, decisions, windows, 0.002)
+
+
+def test_window_thresholds_reject_a_wrong_ramp_or_swapped_outputs():
+    from flash import window_thresholds
+    flips = [-0.3, -0.18, -0.06, 0.06, 0.18, 0.3]
+    inputs, decisions, windows = windowed_record(flips, step=0.004)
+    with pytest.raises(ValueError, match="rise"):
+        window_thresholds(inputs, decisions, windows, 0.002)
+    inputs, decisions, windows = windowed_record(flips)
+    with pytest.raises(ValueError, match="comparator 1 does not flip"):
+        window_thresholds(inputs, decisions[[0, 2, 1, 3, 4, 5]], windows, 0.002)
+    stray = decisions.copy()
+    stray[4, windows[1][0] + 3] = True
+    with pytest.raises(ValueError, match="comparator 4 is not low in window 1"):
+        window_thresholds(inputs, stray, windows, 0.002)
+    with pytest.raises(ValueError):
+        window_thresholds(inputs, decisions[:5], windows, 0.002)
+    with pytest.raises(ValueError, match="outside"):
+        window_thresholds(inputs[:-3], decisions[:, :-3], windows, 0.002)
+    overlapping = list(windows)
+    overlapping[3] = (windows[2][1], windows[3][1])
+    with pytest.raises(ValueError):
+        window_thresholds(inputs, decisions, overlapping, 0.002)
+
+
+def test_read_windows_keeps_order_and_rejects_a_garbled_table(tmp_path):
+    from flash import read_windows
+    rows = "".join(f"{index} {2 + 10 * index} {10 + 10 * index}\n" for index in range(6))
+    good = tmp_path / "windows.txt"
+    good.write_text("comparator first last\n" + rows)
+    assert read_windows(good) == [(2 + 10 * index, 10 + 10 * index) for index in range(6)]
+    lines = rows.splitlines(keepends=True)
+    for text in ["first last comparator\n" + rows,
+                 "comparator first last\n" + "".join(lines[:5]),
+                 "comparator first last\n" + lines[1] + lines[0] + "".join(lines[2:]),
+                 "comparator first last\n" + rows.replace("12 20", "12 x"),
+                 "comparator first last\n" + rows.replace("12 20", "20 12")]:
+        bad = tmp_path / "bad.txt"
+        bad.write_text(text)
+        with pytest.raises(ValueError):
+            read_windows(bad)
