@@ -32,7 +32,7 @@ def main():
     decisions = []
     for index in range(6):
         level = np.interp(read, table["time"], table[f"v(q{index})"])
-        if np.any((level > 0.3 * supply) & (level < 0.7 * supply)):
+        if not np.all(np.isfinite(level)) or np.any((level > 0.3 * supply) & (level < 0.7 * supply)):
             raise ValueError(f"comparator {index} output is between logic levels when read")
         decisions.append(level > 0.5 * supply)
     measured = window_thresholds(inputs, decisions, windows, STEP)

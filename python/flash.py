@@ -79,7 +79,7 @@ def window_thresholds(inputs, decisions, windows, step):
     thresholds = []
     for index, (first, last) in enumerate(windows):
         if first < 0 or last >= len(inputs) or last - first < 2:
-            raise ValueError(f"window {index} lies outside the record")
+            raise ValueError(f"window {index} is shorter than three clocks or lies outside the record")
         if index and first <= windows[index - 1][1]:
             raise ValueError(f"window {index} overlaps the one before")
         ramp = inputs[first:last + 1]
