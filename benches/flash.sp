@@ -32,8 +32,8 @@ xinv2 clk clk_b vddd vssd sg13g2_inv_4
 
 xflash v2p v2n clk q0 q1 q2 q3 q4 q5 vcm ib_ladder vdda vssa flash
 
-* each decision drives a kit inverter, the encoder's first gate on four of the
-* six raw outputs, with about twice the gate area of a flip-flop's D input.
+* each decision drives a kit inverter, a gate that the encoder puts on four of
+* the six raw outputs, with about twice the gate area of a flip-flop's D input.
 * Flip-flops in their place took 1.7 times the CPU time (Design notes, Flash).
 * clk_b carries the six clock inputs that those flip-flops presented.
 xload0 nc0 q0 vddd vssd sg13g2_inv_1

@@ -40,8 +40,8 @@ xcmp2 vdda vssa clk v2p v2n rn1 rp1 q2 qb2 comparator
 xcmp1 vdda vssa clk v2p v2n rn2 rp2 q1 qb1 comparator
 xcmp0 vdda vssa clk v2p v2n rn3 rp3 q0 qb0 comparator
 
-* each decision drives a kit inverter, the encoder's first gate on four of the
-* six raw outputs, with about twice the gate area of a flip-flop's D input.
+* each decision drives a kit inverter, a gate that the encoder puts on four of
+* the six raw outputs, with about twice the gate area of a flip-flop's D input.
 * Flip-flops in their place took 1.7 times the CPU time (Design notes, Flash).
 * clk_b carries the six clock inputs that those flip-flops presented.
 xload0 nc0 q0 vddd vssd sg13g2_inv_1

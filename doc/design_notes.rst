@@ -1143,6 +1143,157 @@ list (crossed_flash).
 The ladder's mirrors lost up to 6 % of current because the diode and output
 V_DS differed. Long L and a diode in strong inversion bring it to 4 % or less.
 
+The flash bench took 10.6 min of CPU a sample (``signoff sim
+signoff/cacfilteradc.toml flash --corner tt_1v20_25c --samples 0``, schematic,
+2026-12-21, 635 s). Its 300 clocks cost about 2.1 s each, and only the few
+clocks next to a threshold decide it. A copy of that deck cut to its first
+window (50 clocks) kept 109 accepted time points and 447 Newton iterations a
+clock. Of those points, 48 were steps of exactly the 0.5 ns maximum between the
+clock edges, and device evaluation took 91 % of the CPU time. With a 2 ns
+maximum step the window kept 30 % fewer time points but needed only 18 % fewer
+iterations and 13 % less CPU time, because the iterations go to the clock
+edges. Without the six flip-flops on the comparator outputs, 192 of the deck's
+433 PSP devices, it took 46 % of the CPU time for about the same time points.
+
+The bench now makes two runs from the operating point, both centred on each
+comparator's own tap difference. The first holds six levels 10 mV apart
+across +-25 mV, a level a clock, and brackets each threshold. The second ramps
+at 2 mV a clock as before, ten clocks through each bracket widened by 4 mV
+below and 2 mV above, with every decision on an odd millivolt and one clock of
+settling after each jump. A threshold beyond the outer levels gets a 10 mV bracket past
+them, so the ramps reach at least 37 mV from the tap. The post script reads
+each threshold only inside its own ramp and fails the run unless that
+comparator starts low and ends high there and every other comparator stays on
+its own side. The decisions drive kit inverters (sg13g2_inv_1) in place of
+flip-flops. The encoder puts the same gate on four of the six raw outputs, and
+its input has about twice the gate area of a flip-flop's D input. clk_b carries
+six more, the gate load of the flip-flops' clock pins. The two runs take 43 and
+67 clocks, 110 in all. The design-review variant on stiff taps (``signoff sim
+signoff/cacfilteradc.toml flash_stiff --corner tt_1v20_25c --samples 0``) uses
+the same runs and puts every threshold on its tap to the 2 mV step, in 141 s.
+
+Thresholds of the two benches on the same samples (``signoff sim
+signoff/cacfilteradc.toml flash --corner tt_1v20_25c``, schematic, 2026-12-21).
+The earlier bench ran with ``--samples 0`` and ``--samples 2``, the present one
+with ``--samples 0`` and in the ten seeds below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - bench
+     - thresholds (mV)
+     - CPU (s)
+   * - no mismatch
+     - before
+     - -298, -178, -60, 60, 178, 298
+     - 635
+   * - no mismatch
+     - now
+     - -298, -178, -60, 60, 178, 298
+     - 160
+   * - seed 1
+     - before
+     - -304, -164, -62, 60, 176, 300
+     - 649 (mean of seeds 1 and 2)
+   * - seed 1
+     - now
+     - -304, -164, -62, 60, 176, 300
+     - 155
+   * - seed 2
+     - before
+     - -292, -170, -58, 66, 182, 294
+     - 649 (mean of seeds 1 and 2)
+   * - seed 2
+     - now
+     - -292, -170, -58, 66, 182, 296
+     - 164
+
+The highest threshold of seed 2 moved by one 2 mV step. The ten seeds of the
+row (``signoff sim signoff/cacfilteradc.toml flash --corner tt_1v20_25c -j 2``,
+schematic, 2026-12-21, two runs side by side with other benches on the machine)
+give the same worst errors as the ten seeds above to 0.01 mV, 6.39 to 16.64 mV.
+CPU time of each ngspice run, read from the process:
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - worst error (mV)
+     - 14.95
+     - 8.28
+     - 9.33
+     - 12.58
+     - 14.85
+     - 13.98
+     - 16.64
+     - 13.22
+     - 15.71
+     - 6.39
+   * - CPU (s)
+     - 155
+     - 164
+     - 156
+     - 165
+     - 172
+     - 168
+     - 168
+     - 179
+     - 135
+     - 128
+
+At ss_1v08_m40c the first three seeds give 16.80, 14.61 and 19.04 mV (``signoff
+sim signoff/cacfilteradc.toml flash --corner ss_1v08_m40c --samples 3 -j 2``,
+schematic, 2026-12-21, 129 to 176 s each). Seed 3 is given above as 25.04 mV,
+but the earlier deck, run by hand on that run's own models and seed, gives
+19.04 mV as well, with all six thresholds equal to the present bench's (674 s).
+What gave 25.04 mV was not found.
+
+Without mismatch the bench gives 9.28 mV at ss_1v08_125c and 3.76 mV at
+ff_1v32_m40c (``signoff sim signoff/cacfilteradc.toml flash --corner
+ss_1v08_125c,ff_1v32_m40c --samples 0 -j 2``, 134 and 160 s). At the crossed
+corners sf_1v08_125c and ff_1v08_125c, where the earlier bench stopped, it runs
+through and gives 6.57 and 4.51 mV (``signoff sim review/crossed.toml flash
+--corner sf_1v08_125c,ff_1v08_125c --samples 0 -j 2``, 151 and 160 s). With
+flip-flop loads in place of the inverters the deck also runs through there, and
+gives the same thresholds except at the inner comparators. At ff_1v08_125c both
+sit one 2 mV step further in. At sf_1v08_125c the +60 mV comparator decided
+high, low and then high again around its threshold, so the last low decision
+moved it two steps up. Why the earlier bench stopped at these corners was not
+looked for.
+
+Attempts on the way, on copies of the signoff decks run by hand, two side by
+side, at tt_1v20_25c unless named (2026-12-21):
+
+- The two runs with the flip-flops kept and the ramps widened by 2 mV either
+  side (nine clocks, 101 in all) took 214 to 227 s at no mismatch and seeds 1
+  and 2, with the thresholds of the table. Four of the ramps at seeds 1 and 2
+  kept only one or two low decisions before the flip, because the coarse
+  levels read up to 1.3 mV above the ramp's threshold, so the ramps were
+  widened to 4 mV below.
+- Moving each coarse level from the falling clock edge to a quarter period
+  after the rising edge changed no bracket at no mismatch and seed 1. It is
+  kept, so that a level settles through the gate filters for three quarters of
+  a period.
+- With the flip-flops and the present ramps, the deck took 275 s with the 0.5
+  ns maximum step at no mismatch, 221 s with a 2 ns step at seed 2 and 221 s
+  with the default 3.9 ns step at no mismatch, over or close to the 4 min
+  budget on the loaded machine. Both longer steps gave the same thresholds and
+  ran through, but two runs cannot show that the stops of the whole loop
+  (Benches) stay away, so the 0.5 ns step is kept.
+- The inverter loads, run beside the 275 s flip-flop run, took 160 s and gave
+  the same thresholds. At ss_1v08_m40c seed 3 the flip-flop loads also gave
+  the six thresholds of the inverter loads, in 275 s.
 Bias
 ----
 
