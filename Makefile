@@ -21,7 +21,7 @@ build/xschem/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -n -s -q -x -o build/xschem $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
 
-encoder: build/encoder/encoder.spice
+encoder: build/encoder/encoder.spice build/encoder/encoder_cosim.vvp
 
 build/encoder/encoder.json: rtl/encoder.sv flow/encoder_synth.tcl
 	@mkdir -p build/encoder
@@ -29,6 +29,11 @@ build/encoder/encoder.json: rtl/encoder.sv flow/encoder_synth.tcl
 
 build/encoder/encoder.spice: build/encoder/encoder.json python/spice_netlist.py
 	$(PYTHON) python/spice_netlist.py $< $(STDCELL_SPICE) --top encoder --output $@
+
+# the RTL for co-simulation in ngspice (d_cosim with Icarus)
+build/encoder/encoder_cosim.vvp: rtl/encoder_cosim.sv rtl/encoder.sv
+	@mkdir -p build/encoder
+	iverilog -g2012 -s encoder_cosim -o $@ $^
 
 # the DAC core, drawn by script from the kit's PCells, which KLayout generates on one thread
 KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
