@@ -1,6 +1,10 @@
 cacfilteradc response at one tone frequency over 5 us after 2 us of settling, for f0 and Q against the source resistance
 .param tone_peak=60u tone_hz=1.4meg input_dc=0 source_r=1k
 .include $ROOT/benches/loop_fixture.spice
+
+* encoder as its gate netlist, in reset from the operating point
+.include $ROOT/build/encoder/encoder.spice
+vrst rst_n 0 pwl(0 0 5n 0 5.1n {vddd})
 .csparam tone_frequency={tone_hz}
 .csparam tone_amplitude={tone_peak}
 

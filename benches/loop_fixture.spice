@@ -1,5 +1,6 @@
 * testbench around the whole converter: supplies, the mixer source, the clock and
-* the converter; the deck sets tone_peak, tone_hz, input_dc and source_r
+* the converter; the deck sets tone_peak, tone_hz, input_dc and source_r, and includes
+* an encoder view with its reset source
 .include $ROOT/spice/cacfilteradc.spice
 
 .param period=31.25n
@@ -24,7 +25,6 @@ csn inn mid 400f
 vclk clk_src 0 pulse(0 {vddd} {period/2} 100p 100p {period/2-100p} {period})
 xinv1 clk_b clk_src vddd vssd sg13g2_inv_1
 xinv2 clk clk_b vddd vssd sg13g2_inv_4
-vrst rst_n 0 pwl(0 0 5n 0 5.1n {vddd})
 
 xdut inp inn ibias clk rst_n therm_0 therm_1 therm_2 therm_3 therm_4 therm_5
 + up_0 up_1 up_2 dn_0 dn_1 dn_2 park_0 park_1 park_2 vdda vssa vddd vssd cacfilteradc

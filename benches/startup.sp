@@ -1,5 +1,6 @@
 cacfilteradc start-up from a supply ramp with every node at zero
 .include $ROOT/spice/cacfilteradc.spice
+.include $ROOT/build/encoder/encoder.spice
 
 * supplies, bias and the outside ibias source ramp up together from zero
 vdda vdda 0 pwl(0 0 1u {vdd})

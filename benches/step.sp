@@ -2,6 +2,10 @@ cacfilteradc DC step: polarity of both integrators and the mean code (the deck's
 .param tone_peak=0 tone_hz=100k input_dc=20u source_r=1k
 .include $ROOT/benches/loop_fixture.spice
 
+* encoder as its gate netlist, in reset from the operating point
+.include $ROOT/build/encoder/encoder.spice
+vrst rst_n 0 pwl(0 0 5n 0 5.1n {vddd})
+
 .save v(therm_0) v(therm_1) v(therm_2) v(therm_3) v(therm_4) v(therm_5)
 + v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 

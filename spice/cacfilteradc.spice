@@ -1,9 +1,9 @@
-* cacfilteradc top level
+* cacfilteradc top level. The deck includes one view of the encoder: the gate netlist
+* (build/encoder/encoder.spice) or the co-simulated RTL (spice/encoder_cosim.spice)
 .include $ROOT/spice/rauch.spice
 .include $ROOT/spice/inner.spice
 .include $ROOT/spice/flash.spice
 .include $ROOT/spice/dac.spice
-.include $ROOT/build/encoder/encoder.spice
 
 .subckt cacfilteradc inp inn ibias clk rst_n
 + therm_0 therm_1 therm_2 therm_3 therm_4 therm_5
