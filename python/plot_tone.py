@@ -10,22 +10,18 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from tone import codes_from_levels, fundamental, gain_error_db, read_table, sample_times  # noqa: E402
+from tone import fundamental, gain_error_db, read_table  # noqa: E402
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run_folder")
     parser.add_argument("png")
-    parser.add_argument("--supply", type=float, default=1.2)
     parser.add_argument("--label", default="schematic, tt_1v20_25c")
     args = parser.parse_args()
 
-    columns = ["time"] + [f"v(therm_{index})" for index in range(6)]
-    table = read_table(os.path.join(args.run_folder, "tone_therm.txt"), columns)
-    times = sample_times(2e-6, 320)
-    levels = np.array([np.interp(times, table["time"], table[name]) for name in columns[1:]])
-    codes = codes_from_levels(levels, args.supply)
+    table = read_table(os.path.join(args.run_folder, "tone_codes.txt"), ["time", "code"])
+    times, codes = table["time"], table["code"]
     amplitude = fundamental(codes, times, 100e3)
     error = gain_error_db(codes, times, 100e3, 60e-6)
     fitted = 3 * (amplitude * np.exp(2j * math.pi * 100e3 * times)).real

@@ -61,3 +61,33 @@ def gain_error_db(codes, times, freq, peak_current, full_scale=FULL_SCALE_A):
     if amplitude == 0:
         raise ValueError("no tone in the record")
     return 20 * math.log10(amplitude / (peak_current / full_scale))
+
+
+def window_mean(times, values, start, end):
+    """Time average of a waveform over [start, end], trapezoidal, with the ends interpolated."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.shape != values.shape or times.ndim != 1:
+        raise ValueError("need matching time and value vectors")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("waveform holds a non-number")
+    # rounding of the window's ends, such as 1u + 10u + 1u, is not a window outside the record
+    slack = 1e-9 * (end - start)
+    if not (times[0] - slack <= start < end <= times[-1] + slack):
+        raise ValueError("the window is not inside the record")
+    start, end = max(start, times[0]), min(end, times[-1])
+    inside = (times > start) & (times < end)
+    points = np.concatenate(([start], times[inside], [end]))
+    levels = np.interp(points, times, values)
+    return float(np.sum((levels[1:] + levels[:-1]) * np.diff(points)) / 2 / (end - start))
+
+
+def periodic_drift(times, values, start, period, span):
+    """Mean over the span after start + period less the mean over the span after start.
+
+    A loop in its periodic steady state repeats itself one tone period later, so what is
+    left is the part of the start-up transient that remains at start.
+    """
+    first = window_mean(times, values, start, start + span)
+    second = window_mean(times, values, start + period, start + period + span)
+    return second - first

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from tone import codes_from_levels, fundamental, gain_error_db, read_table, sample_times
+from tone import codes_from_levels, fundamental, gain_error_db, periodic_drift, read_table, sample_times, window_mean
 
 CASES = "tests/cases"
 
@@ -71,3 +71,28 @@ def test_missing_and_garbled_tables_fail(tmp_path):
     empty.write_text("time therm_0\n")
     with pytest.raises(ValueError):
         read_table(empty, ["time", "therm_0"])
+
+
+def test_window_mean_of_a_ramp_with_uneven_samples():
+    times = np.array([0.0, 0.1, 0.5, 0.6, 2.0])
+    values = 3.0 * times
+    assert window_mean(times, values, 0.2, 1.2) == pytest.approx(3.0 * 0.7)
+    assert window_mean(times, -values, 0.0, 2.0) == pytest.approx(-3.0)
+
+
+def test_window_outside_the_record_fails():
+    times = np.linspace(0, 1, 11)
+    with pytest.raises(ValueError):
+        window_mean(times, times, 0.5, 1.5)
+    with pytest.raises(ValueError):
+        window_mean(times, np.where(times > 0.5, np.nan, times), 0.0, 1.0)
+
+
+def test_periodic_drift_keeps_the_transient_and_drops_the_tone():
+    times = np.linspace(0, 12e-6, 120001)
+    tone = 5e-3 * np.sin(2 * math.pi * 100e3 * times)
+    assert periodic_drift(times, tone, 1e-6, 10e-6, 1e-6) == pytest.approx(0.0, abs=1e-9)
+    decay = 2e-3 * np.exp(-times / 1e-6)
+    expected = 2e-3 * 1e-6 * (np.exp(-11) - np.exp(-12) - np.exp(-1) + np.exp(-2)) / 1e-6
+    assert periodic_drift(times, tone + decay, 1e-6, 10e-6, 1e-6) == pytest.approx(expected, rel=1e-4)
+    assert periodic_drift(times, tone - decay, 1e-6, 10e-6, 1e-6) == pytest.approx(-expected, rel=1e-4)
