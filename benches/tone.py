@@ -31,7 +31,7 @@ RESETS = {
 }
 
 # window: one tone period of codes, opened once the loop has settled
-WINDOW_START_CLOCKS = 64
+WINDOW_START_CLOCKS = 192
 WINDOW_CODES = 320
 SETTLE_SPAN = 1e-6
 SETTLE_LIMIT_MV = 1.0
