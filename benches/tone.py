@@ -30,7 +30,9 @@ RESETS = {
     "rtl": "vrst rst_n 0 pwl(0 {vddd} 2.1n {vddd} 2.2n 0 20n 0 20.1n {vddd})",
 }
 
-# window: one tone period of codes, opened once the loop has settled
+# window: one tone period of codes. The run starts from the pseudo-transient's state, with
+# both OTA outputs at a rail and the DAC gate lines far from their final level, and at
+# ss_1v08_125c the gate lines and common modes need about 5 us to come within the limit
 WINDOW_START_CLOCKS = 192
 WINDOW_CODES = 320
 SETTLE_SPAN = 1e-6
@@ -48,6 +50,7 @@ ANALOG = (["inp", "inn", "xdut.v1p", "xdut.v1n", "xdut.v2p", "xdut.v2n", "xdut.x
 
 # delay deck: ones counts at the falling edges 1 to 6, so that every control rises and falls
 DELAY_ONES = (6, 0, 6, 3, 0, 3)
+# six comparator clock pins of 170 to 177 fF each (charge over a clock edge, tt_1v20_25c)
 COMPARATOR_CLOCK_LOAD = "1.05p"
 DELAY_STEP = "200p"
 DELAY_VECTORS = (["v(clk_enc)", "v(path_buf)", "v(path_inv)"]
@@ -137,6 +140,9 @@ apath_out [path_digital] [path_bridge] encoder_out
 xpathbuf path_buf path_bridge vddd vssd sg13g2_buf_1
 xpathinv path_inv path_bridge vddd vssd sg13g2_inv_1
 {driver_pair('buf', 'path_buf vssd vssd')}{driver_pair('inv', 'vssd vssd path_inv')}
+* with the default relative tolerance the delays moved by 10 to 25 ps with the deck's
+* content; a 20 ps maximum step stopped with "timestep too small" (Design notes,
+* Encoder co-simulation)
 .options method=gear klu reltol=1e-4 xtrtol=7
 .save {' '.join(vectors)}
 .control
