@@ -1471,3 +1471,269 @@ The first step deck ran both signs in one ngspice session: its file name
 written, and after ``alterparam input_dc=-20u`` and ``reset`` the second run
 gave the first run's means to every digit. The deck now runs one sign, and
 ``make review-step`` gives the two signs as two runs.
+
+Encoder co-simulation
+---------------------
+
+The whole-loop tone carries the encoder as its RTL (rtl/encoder.sv), run by
+Icarus inside ngspice through d_cosim between kit cells, at ss_1v08_125c,
+ss_1v08_m40c and ff_1v32_m40c. At tt_1v20_25c it keeps the synthesized gate
+netlist, so that gain_typical and power count every transistor of the chip. The
+gate netlist has about 560 PSP devices, nearly half of the loop, and the floating
+stack nodes of its flip-flops are one of the two places where the whole-loop
+transient diverged (Benches). With it the tone stopped at ss_1v08_m40c (11.43 us)
+and ff_1v32_m40c (9.45 us) and took about an hour of one core a corner. With the RTL the tone
+ran through at all three extreme corners (table below).
+
+The co-simulation view (spice/encoder_cosim.spice) has the gate netlist's
+subcircuit name and ports, so a deck picks the view by the file it includes, and
+the top level includes neither. Each input net first drives kit cells without
+stacked devices whose pin capacitance in the typical Liberty matches the load
+that the synthesized netlist puts on that net. A one-threshold adc_bridge at
+vddd/2 (10 ps) reads the nets, so no input of the RTL is ever unknown.
+rtl/encoder_cosim.sv wraps the encoder with one input and one output vector,
+which d_cosim maps MSB first, and gives park inverted. dac_bridge (50 ps ramps)
+drives a buf_1 for each therm, up and dn output and an inv_1 for each park
+output, so the drivers see a kit cell's edge. Icarus holds the registers unknown
+until the reset branch runs, and d_cosim passes an unknown on at half the supply.
+The wrapper therefore sends an unknown out as 0, which for the inverted park
+means parked, and the all-zero state that d_cosim starts with also means parked.
+Icarus starts every input at 0 and gives no edge for an input that stays 0, so
+with the RTL the tone's rst_n starts high and is low from 2.1 to 20 ns, before
+the first falling clock edge at 31.25 ns. The view sets ``xtrtol=7`` and
+``noopalter``. d_cosim allows one instance in an ngspice session and no
+operating point ahead of the transient, so the tone finds its operating point
+inside the ``tran`` (``optran`` ahead of it only sets the method), and the bit
+check below shows the RTL answering at every edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - synthesized load (fF)
+     - cells in the view
+     - view load (fF)
+   * - clk
+     - 2.87
+     - inv_1
+     - 2.87
+   * - rst_n
+     - 76.3
+     - inv_16, inv_8, inv_4
+     - 77.2
+   * - therm_raw_0
+     - 11.5
+     - inv_2, two inv_1
+     - 11.4
+   * - therm_raw_1
+     - 11.0
+     - inv_4
+     - 11.2
+   * - therm_raw_2
+     - 2.87
+     - inv_1
+     - 2.87
+   * - therm_raw_3 to 5
+     - 9.9 to 10.1
+     - inv_2, inv_1, dlygate4sd1_1
+     - 10.0
+
+A flip-flop's D pin (1.42 fF) is matched by the input of dlygate4sd1_1, the same
+pair of 0.42 um devices. A pytest test holds the view's loads within 3 % of the
+synthesized netlist's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - encoder view
+   * - tone
+     - RTL at ss_1v08_125c, ss_1v08_m40c and ff_1v32_m40c, gate netlist at
+       tt_1v20_25c; ``--at encoder_gates=1`` forces the gate netlist and
+       ``--at encoder_gates=0`` the RTL at any corner
+   * - step, f0
+     - gate netlist, in reset from the operating point
+   * - startup
+     - gate netlist, in reset through the supply ramp
+   * - encoder_delay (the tone's delay run alone)
+     - gate netlist, and the view's bridges and output cells
+
+Clock-to-output delay
+~~~~~~~~~~~~~~~~~~~~~
+
+The kit has no Liberty at 1.08 V and -40 C, so d_cosim's delay comes from a
+short transistor run inside the tone bench at the same corner. The synthesized
+netlist is clocked through the top level's inverters and clock buffers, with
+1.05 pF on the comparator clock buffer for the six comparators' clock pins (170
+to 177 fF each, from the charge over a clock edge at tt_1v20_25c), and each up,
+dn and park drives two dac_driver instances, as in the loop. A sequence of six
+thermometer codes makes every control of every cell rise twice and fall twice.
+The same deck holds the view's own path from its clock pin to a control without
+the RTL (adc_bridge, dac_bridge, buf_1 or inv_1 with two drivers on it), clocked
+by the same clk_enc. d_cosim's delay is the mean over up, dn and park, rising and
+falling, of the gate netlist's delay from the falling edge of clk_enc to the
+control less that of the view's own path. One delay serves all outputs, so in
+the RTL view park switches up to the spread below earlier, relative to up and dn,
+than in the gate netlist. Figures (``signoff sim signoff/cacfilteradc.toml
+encoder_delay``, 2026-12-21, schematic drivers, 109 to 132 s of CPU each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - clk to up, rise / fall (ps)
+     - clk to dn, rise / fall (ps)
+     - clk to park, rise / fall (ps)
+     - view path, buf_1 / inv_1 (ps)
+     - d_cosim delay (ps)
+     - spread (ps)
+   * - tt_1v20_25c
+     - 422.3 / 409.6
+     - 422.3 / 409.2
+     - 441.4 / 444.7
+     - 121.7 / 89.9
+     - 313.8
+     - 73.4
+   * - ss_1v08_125c
+     - 651.9 / 637.3
+     - 652.6 / 636.4
+     - 685.1 / 690.4
+     - 163.7 / 113.2
+     - 512.1
+     - 115.3
+   * - ss_1v08_m40c
+     - 677.6 / 661.4
+     - 678.4 / 660.8
+     - 709.1 / 716.7
+     - 159.9 / 110.0
+     - 540.7
+     - 114.8
+   * - ff_1v32_m40c
+     - 275.6 / 269.6
+     - 275.8 / 269.1
+     - 289.7 / 291.4
+     - 97.9 / 76.9
+     - 187.7
+     - 46.7
+
+The view path is given as the mean of its rising and falling delay.
+
+Settling and the bit check
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tone starts from the state that the 1 us pseudo-transient leaves, with both
+OTA outputs at a rail (the upper one, except OTA1 at ff_1v32_m40c) and the DAC
+sink gate line vbn 0.06 to 0.38 V below its final level (0.159 V against
+0.539 V at ss_1v08_125c). The bench compares the mean over
+the microsecond before the window with the mean over the same microsecond one
+tone period later, for the common modes of v1, v2 and x and for the DAC gate
+lines vbp and vbn, since a loop in its periodic steady state repeats itself
+after one tone period. It prints each difference and the largest
+(settle_drift_mv), and fails without a gain figure when one exceeds 1 mV.
+
+At every falling clock edge after reset the bench compares therm, 7.8 ns after
+the edge, with therm_raw 0.5 ns before it, bit by bit, and up, dn and park of
+each cell with the rule (up at 4 + k ones or more, dn at 2 - k or fewer, parked
+otherwise). A level between 30 and 70 % of the supply counts as a mismatch. It
+also counts the samples before the first falling edge in which a cell is not
+parked within 10 % of the rails. It prints checked_edges, bit_mismatches and
+unparked_samples and fails on any mismatch or unparked sample. Tests with a
+planted swap of two thermometer bits and a reversed cell vector keep the check
+failing.
+
+Results
+~~~~~~~
+
+``signoff sim signoff/cacfilteradc.toml tone --corner X`` (2026-12-21, commits
+ad7af91 and eea3df0, which differ in comments only, extracted DAC core, the
+window from 6 to 16 us) ran through at all four corners. CPU is that of the
+ngspice runs, the tone plus the delay run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - encoder
+     - gain_err_db
+     - power_mw
+     - settle_drift_mv
+     - checked_edges, mismatches
+     - CPU (s)
+   * - tt_1v20_25c
+     - gate netlist
+     - -0.1535
+     - 1.3551
+     - 0.155
+     - 511, 0
+     - 4313
+   * - ss_1v08_125c
+     - RTL
+     - -0.0613
+     - 1.1594
+     - 0.177
+     - 511, 0
+     - 2262 + 124
+   * - ss_1v08_m40c
+     - RTL
+     - +0.0603
+     - 1.0832
+     - 0.320
+     - 511, 0
+     - 2435 + 124
+   * - ff_1v32_m40c
+     - RTL
+     - -0.2415
+     - 1.5706
+     - 0.072
+     - 511, 0
+     - 2708 + 132
+   * - tt_1v20_25c, ``--at encoder_gates=0``
+     - RTL
+     - -0.1446
+     - 1.3419
+     - 0.152
+     - 511, 0
+     - 2322 + 136
+
+No cell was unparked before the first falling edge in any run. At tt_1v20_25c
+the RTL gives the gate netlist's gain within 0.009 dB and 13 uW less power, the
+encoder's own switching, which the RTL view leaves out.
+
+Attempts
+~~~~~~~~
+
+- The delay deck with a 20 ps maximum step stopped with "timestep too small" at
+  93.75 ns, on a falling edge of the clock source (node vssd#branch,
+  tt_1v20_25c). A deck of the gate netlist alone stopped at the same instant,
+  while another copy without the view's XSPICE devices ran through, so the
+  XSPICE devices are not needed for the stop. 100 and 200 ps ran through and
+  agree within 1 ps, and the deck keeps 200 ps (109 to 132 s of CPU).
+- With the default relative tolerance the gate netlist's delays moved by 10 to
+  25 ps with the deck's content (up falling 395.1 ps without the view's path and
+  416.8 ps with it, tt_1v20_25c). With 1e-4 the two decks agree within 1 ps
+  (408.9 and 409.7 ps), and the deck keeps 1e-4.
+- A 0.3 us RTL tone deck at ss_1v08_m40c showed the outputs unknown from the
+  first evaluation, 0.54 ns after the start, to the reset: dac_bridge drove the
+  park inverters' inputs at half the supply and park sagged from 1.08 to 0.94 V
+  in about 2 ns. The wrapper now sends an unknown out as 0. The view alone with
+  ideal sources at tt_1v20_25c then kept park at 1.2 V up to the first edge,
+  and no tone run above has an unparked sample.
+- With the window at 2 us (commit 0d6c61f, a 12 us record) the bench failed
+  its settling limit at every corner: vbn moved -4.56 mV at tt_1v20_25c, x's
+  common mode -66.4 mV at ss_1v08_125c and -46.9 mV at ss_1v08_m40c, vbp
+  1.54 mV at ff_1v32_m40c. The gain from that window was -0.1450, -0.1088,
+  +0.0824 and -0.2414 dB, so the unsettled start moved it by up to 0.048 dB
+  (ss_1v08_125c). In the means over 0.5 us of those runs, x's common mode at
+  ss_1v08_125c fell to 575.8 mV at 2.5 to 3 us and came back within 0.3 mV of
+  its final 587.2 mV after 5 us, and vbn fell from 548.5 to 539.7 mV. The
+  window now opens at 6 us, which costs about 200 s of CPU a microsecond at
+  tt_1v20_25c and 106 to 146 s with the RTL.
+- 1 kOhm across C2 and C3 through the pseudo-transient, released from 20 to
+  70 ns (a copy of the ss_1v08_125c deck), left the OTA outputs at the upper rail
+  and vbn at 0.173 V (0.159 V without it) at the operating point, so the railed start
+  is the common-mode and bias state that the pseudo-transient finds, not
+  integrator drift. The run was ended after the operating point.
+- The gate-level tone at ss_1v08_125c with the 16 us record (``--at
+  encoder_gates=1``, commit eea3df0) stopped with "timestep too small" at
+  2.148 us (node clk_b, 7 ns after a rising clock edge) after 629 s of CPU,
+  where the earlier 12 us gate-level runs at that corner ran through (Benches).
