@@ -1,5 +1,6 @@
 cacfilteradc flash thresholds from clocked ramps on the real ladder
 .include $ROOT/spice/flash.spice
+.include $ROOT/spice/encoder_load.spice
 
 .param period=31.25n
 .param cmshift=0
@@ -32,16 +33,9 @@ xinv2 clk clk_b vddd vssd sg13g2_inv_4
 
 xflash v2p v2n clk q0 q1 q2 q3 q4 q5 vcm ib_ladder vdda vssa flash
 
-* each decision drives a kit inverter, a gate that the encoder puts on four of
-* the six raw outputs, with about twice the gate area of a flip-flop's D input.
-* Flip-flops in their place took 1.7 times the CPU time (Design notes, Flash).
-* clk_b carries the six clock inputs that those flip-flops presented.
-xload0 nc0 q0 vddd vssd sg13g2_inv_1
-xload1 nc1 q1 vddd vssd sg13g2_inv_1
-xload2 nc2 q2 vddd vssd sg13g2_inv_1
-xload3 nc3 q3 vddd vssd sg13g2_inv_1
-xload4 nc4 q4 vddd vssd sg13g2_inv_1
-xload5 nc5 q5 vddd vssd sg13g2_inv_1
+* the decisions carry the encoder's input load; clk_b carries the six clock inputs
+* of the flip-flops that stood there before (Design notes, Flash)
+xload vddd vssd clk_b vddd q0 q1 q2 q3 q4 q5 encoder_load
 xclock0 nclock0 clk_b vddd vssd sg13g2_inv_1
 xclock1 nclock1 clk_b vddd vssd sg13g2_inv_1
 xclock2 nclock2 clk_b vddd vssd sg13g2_inv_1

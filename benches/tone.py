@@ -30,10 +30,9 @@ RESETS = {
     "rtl": "vrst rst_n 0 pwl(0 {vddd} 2.1n {vddd} 2.2n 0 20n 0 20.1n {vddd})",
 }
 
-# window: one tone period of codes. The run starts from the pseudo-transient's state, with
-# both OTA outputs at a rail and the DAC gate lines far from their final level, and at
-# ss_1v08_125c the gate lines and common modes need about 5 us to come within the limit
-WINDOW_START_CLOCKS = 192
+# window: one tone period of codes, opened a microsecond after the operating point, which a
+# 10 us pseudo-transient leaves with the bias, vcm and DAC gate lines settled
+WINDOW_START_CLOCKS = 32
 WINDOW_CODES = 320
 SETTLE_SPAN = 1e-6
 SETTLE_LIMIT_MV = 1.0
@@ -168,9 +167,11 @@ def tone_deck(view, delay, stop, parameters):
 .control
 set num_threads=1
 
-* operating point by a pseudo-transient of 1 ns steps, because gmin and source
-* stepping with KLU fail at some corners (Design notes, Benches)
-optran 0 0 0 1n 1u 0
+* operating point by a pseudo-transient, because gmin and source stepping with KLU fail
+* at some corners. Over 1 us it left the DAC gate lines and the common modes unsettled,
+* and with 10 ns steps it stopped at its first step at tt_1v20_25c and ff_1v32_m40c
+* (Design notes, Encoder co-simulation)
+optran 0 0 0 5n 10u 0
 set wr_singlescale
 set wr_vecnames
 tran 3.90625n {stop:.6g} 0 0.5n

@@ -49,9 +49,9 @@ def gate_netlist_loads(capacitances):
 
 
 def view_loads(capacitances, orders):
-    with open(os.path.join(ROOT, "spice", "encoder_cosim.spice")) as handle:
+    with open(os.path.join(ROOT, "spice", "encoder_load.spice")) as handle:
         text = handle.read()
-    body = text[text.index(".subckt encoder"):text.index(".ends encoder")]
+    body = text[text.index(".subckt encoder_load"):text.index(".ends encoder_load")]
     loads = {}
     for line in body.splitlines():
         fields = line.split()
