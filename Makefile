@@ -86,7 +86,7 @@ clean:
 REVIEW := build/review
 CONFIG := signoff/cacfilteradc.toml
 ALL_CORNERS := tt_1v20_25c,ss_1v08_125c,ss_1v08_m40c,ff_1v32_m40c
-REVIEW_RUNS := step codes ota_swing flash_corners flash_cm flash_tt flash_stiff comparator tone_cpu tone_rs10k f0 crossed
+REVIEW_RUNS := step codes ota_swing flash_corners flash_cm flash_tt flash_stiff comparator encoder_gates encoder_rtl encoder_delay tone_rs10k f0 crossed
 
 .PHONY: review $(REVIEW_RUNS:%=review-%)
 review: $(REVIEW_RUNS:%=review-%)
@@ -126,12 +126,20 @@ review-comparator: all
 	@mkdir -p $(REVIEW)
 	signoff sim $(CONFIG) comparator --corner $(ALL_CORNERS) --out $(REVIEW)/comparator > $(REVIEW)/comparator.log 2>&1
 
-# CPU time of one tone run, single thread, at the two corners the review named
-review-tone_cpu: all
+# the tone with the view of the encoder that CI does not use at each corner: the gate
+# netlist at the three extreme corners, the co-simulated RTL at typical
+review-encoder_gates: all
 	@mkdir -p $(REVIEW)
-	for corner in ss_1v08_125c ff_1v32_m40c ss_1v08_m40c; do \
-	  /usr/bin/time -f "$$corner cpu %U s" signoff sim $(CONFIG) tone --corner $$corner --out $(REVIEW)/tone_$$corner; \
-	done > $(REVIEW)/tone_cpu.log 2>&1
+	signoff sim $(CONFIG) tone --corner ss_1v08_125c,ss_1v08_m40c,ff_1v32_m40c --at encoder_gates=1 --out $(REVIEW)/encoder_gates > $(REVIEW)/encoder_gates.log 2>&1
+
+review-encoder_rtl: all
+	@mkdir -p $(REVIEW)
+	signoff sim $(CONFIG) tone --corner tt_1v20_25c --at encoder_gates=0 --out $(REVIEW)/encoder_rtl > $(REVIEW)/encoder_rtl.log 2>&1
+
+# the co-simulated encoder's clock-to-output delay run alone, at every corner
+review-encoder_delay: all
+	@mkdir -p $(REVIEW)
+	signoff sim $(CONFIG) encoder_delay --corner $(ALL_CORNERS) --out $(REVIEW)/encoder_delay > $(REVIEW)/encoder_delay.log 2>&1
 
 review-tone_rs10k: all
 	@mkdir -p $(REVIEW)

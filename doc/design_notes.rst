@@ -1353,6 +1353,16 @@ side, at tt_1v20_25c unless named (2026-12-21):
 - The inverter loads, run beside the 275 s flip-flop run, took 160 s and gave
   the same thresholds. At ss_1v08_m40c seed 3 the flip-flop loads also gave
   the six thresholds of the inverter loads, in 275 s.
+
+The inverter on each decision was then replaced by the encoder's own input load
+(spice/encoder_load.spice, the kit cells that the co-simulated encoder puts on
+each raw output, 2.9 to 11.5 fF a net against 2.9 fF for one inv_1), so that
+every comparator drives the load it has in the loop. Without mismatch and at
+seeds 1 and 2 (``signoff sim signoff/cacfilteradc.toml flash --corner
+tt_1v20_25c --samples 0`` and ``--samples 2``, 2026-12-21) the thresholds are
+those of the table to the 2 mV step, and the nominal run took about 2.5 min of
+wall time beside six other runs.
+
 Bias
 ----
 
