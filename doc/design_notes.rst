@@ -1841,13 +1841,13 @@ The view path is given as the mean of its rising and falling delay.
 Settling and the bit check
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The tone starts from the state that the 1 us pseudo-transient leaves, with both
-OTA outputs at a rail (the upper one, except OTA1 at ff_1v32_m40c) and the DAC
-sink gate line vbn 0.06 to 0.38 V below its final level (0.159 V against
-0.539 V at ss_1v08_125c). The bench compares the mean over
-the microsecond before the window with the mean over the same microsecond one
-tone period later, for the common modes of v1, v2 and x and for the DAC gate
-lines vbp and vbn, since a loop in its periodic steady state repeats itself
+The tone finds its operating point by a pseudo-transient of 5 ns steps over
+10 us, which leaves the bias lines, vcm and the DAC gate lines settled, and opens
+its window 1 us (32 clocks) after the start of the transient, so the record is
+11 us. The bench compares the mean over the microsecond before the window with
+the mean over the same microsecond one tone period later, for the common modes
+of v1, v2 and x and for the DAC gate lines vbp and vbn, since a loop in its
+periodic steady state repeats itself
 after one tone period. It prints each difference and the largest
 (settle_drift_mv), and fails without a gain figure when one exceeds 1 mV.
 
@@ -1864,10 +1864,58 @@ failing.
 Results
 ~~~~~~~
 
-``signoff sim signoff/cacfilteradc.toml tone --corner X`` (2026-12-21, commits
-ad7af91 and eea3df0, which differ in comments only, extracted DAC core, the
-window from 6 to 16 us) ran through at all four corners. CPU is that of the
-ngspice runs, the tone plus the delay run:
+The CI run of commit 638c0ce (``.ci/run`` on a clean clone, 2026-12-21, extracted
+DAC core, 10 us pseudo-transient and the window from 1 to 11 us) ran the tone
+through at all four corners. CPU is the tone bench's own figure, the tone plus
+the delay run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - encoder
+     - gain_err_db
+     - power_mw
+     - settle_drift_mv
+     - checked_edges, mismatches
+     - CPU (s)
+   * - tt_1v20_25c
+     - gate netlist
+     - -0.1445
+     - 1.3545
+     - 0.129
+     - 351, 0
+     - 3031
+   * - ss_1v08_125c
+     - RTL
+     - -0.0603
+     - 1.1595
+     - 0.299
+     - 351, 0
+     - 1551 + 121
+   * - ss_1v08_m40c
+     - RTL
+     - +0.0579
+     - 1.0830
+     - 0.118
+     - 351, 0
+     - 1640 + 137
+   * - ff_1v32_m40c
+     - RTL
+     - -0.2422
+     - 1.5700
+     - 0.112
+     - 351, 0
+     - 1905 + 136
+
+No cell was unparked before the first falling edge. Against the runs with the
+window from 6 to 16 us below, the gain moved by at most 0.009 dB (tt_1v20_25c)
+and the power by at most 1 uW.
+
+With the window from 6 to 16 us and the 1 us pseudo-transient (``signoff sim
+signoff/cacfilteradc.toml tone --corner X``, commits ad7af91 and eea3df0, which
+differ in comments only, 2026-12-21, extracted DAC core) the tone also ran
+through at all four corners:
 
 .. list-table::
    :header-rows: 1
@@ -1946,8 +1994,20 @@ Attempts
   (ss_1v08_125c). In the means over 0.5 us of those runs, x's common mode at
   ss_1v08_125c fell to 575.8 mV at 2.5 to 3 us and came back within 0.3 mV of
   its final 587.2 mV after 5 us, and vbn fell from 548.5 to 539.7 mV. The
-  window now opens at 6 us, which costs about 200 s of CPU a microsecond at
+  window then opened at 6 us, which costs about 200 s of CPU a microsecond at
   tt_1v20_25c and 106 to 146 s with the RTL.
+- A pseudo-transient of 10 us in place of 1 us, on copies of the 16 us decks
+  cut to 8 us (ss_1v08_125c and ss_1v08_m40c, 10 ns steps), left every common
+  mode and both gate lines within 0.5 mV of their final level from the start
+  of the transient, and v1 followed the tone from its first microsecond. The
+  same pseudo-transient with 10 ns steps stopped at its first step ("timestep
+  too small", initial timepoint) at tt_1v20_25c and ff_1v32_m40c, and with
+  5 ns steps it converged there in 83 and 45 s of CPU. With 5 ns steps over
+  10 us and 11 us records at ss_1v08_125c, ss_1v08_m40c and ff_1v32_m40c, the
+  window from 1 to 11 us gave settle_drift_mv of 0.299, 0.118 and 0.112 and
+  the gain of the 6 us window within 0.003 dB (-0.0603, +0.0579 and
+  -0.2422 dB), in 1478, 1543 and 1704 s of CPU. The bench keeps this: the
+  pseudo-transient of 5 ns steps over 10 us and the window from 32 clocks.
 - 1 kOhm across C2 and C3 through the pseudo-transient, released from 20 to
   70 ns (a copy of the ss_1v08_125c deck), left the OTA outputs at the upper rail
   and vbn at 0.173 V (0.159 V without it) at the operating point, so the railed start

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work, by hand calculation and without
 circuit simulation, and fixed; a second reading of the plan later added the
-cases R2-1 to R2-3, and a third R3-1 to R3-8. This table keeps each finding: the failing case, its
+cases R2-1 to R2-3, a third R3-1 to R3-8, and a reading of the landed
+converter R4-1 to R4-8. This table keeps each finding: the failing case, its
 severity, the fix or the reason for none, the test or run that covers it, and
 the result of that run. The DAC core is drawn, and the benches of
 signoff/cacfilteradc.toml that hold the main DAC simulate its extraction; each
@@ -234,7 +235,9 @@ signoff/dac.toml) of the date given; rows without a date cite the run of
        both signs through (mean code +-0.742); of ``make review-f0`` the
        three 3 MHz runs and the 2 kOhm 1.4 MHz run ran through, and the
        1.4 MHz runs stopped at 1.99 us with 0.5 kOhm and at 6.24 us with
-       1 kOhm (node inn). Missed, pending.
+       1 kOhm (node inn). Missed, pending. CI run of commit 638c0ce: the tone
+       ran through at all four corners, with the encoder co-simulated from its
+       RTL at the extreme corners (R4-2); the f0 runs were not rerun.
    * - R3-2
      - medium
      - The bias outputs read 2.4 % high (drain-induced shift in the NMOS input
@@ -323,7 +326,10 @@ signoff/dac.toml) of the date given; rows without a date cite the run of
        first 1.5 us of the tone the kept settings took 556 s of CPU, a 1 ns
        maximum step 517 s and a transient tolerance of 20 458 s (design notes,
        Benches). Missed: the tone takes about twice its budget and CI runs
-       over 45 min (pending list, tone_cpu).
+       over 45 min (pending list, tone_cpu). With the encoder co-simulated at
+       the extreme corners and an 11 us record (CI run of commit 638c0ce):
+       51 min at tt_1v20_25c with the gate netlist and 28 to 34 min with the
+       RTL; CI took 55.7 min (R4-1).
    * - R3-7
      - low
      - With cells steered the noise bench gives 14.0 nA at code 3, leaving no
@@ -346,6 +352,208 @@ signoff/dac.toml) of the date given; rows without a date cite the run of
        2026-12-20): 3.68 ns at ss_1v08_m40c, met (under 5 ns); 2.71 ns at
        tt_1v20_25c and 4.78 ns at ss_1v08_125c; the run at ff_1v32_m40c did
        not finish in its 30 min time-out (no figure).
+   * - R4-1
+     - high
+     - ``.ci/run`` took 94 to 111 min on 8 cores against the 120 min past
+       which a run does not land; the tone took about an hour of one core a
+       corner, ten flash samples about 13 min each, and the planted OTA fault
+       30 min without a figure.
+     - Encoder co-simulated from its RTL at the extreme corners (R4-3); the
+       tone's operating point from a 10 us pseudo-transient and its window
+       from 1 us (R4-6); the flash bench's two-run search (design notes,
+       Flash); the circuit fault re-aimed (R4-7); both configurations side by
+       side in ``make test``; a budget for each phase (CI budget, below).
+     - ``.ci/run`` on a clean clone at most 75 min, each bench's CPU recorded.
+     - CI run of commit 638c0ce (2026-12-21, 8 cores, empty HOME): 55.7 min
+       (3342 s) and 215.7 min of CPU, SIGNOFF OPEN for signoff/cacfilteradc.toml
+       with 15 of 22 rows met and SIGNOFF PASS for signoff/dac.toml. Met. The
+       tone at tt_1v20_25c, which keeps the gate netlist, sets CI's length and
+       takes 51 min of one core against its 30 min budget (pending list,
+       tone_cpu).
+   * - R4-2
+     - high
+     - The gain row had no figure at ss_1v08_m40c and ff_1v32_m40c, where the
+       tone stopped at 11.43 and 9.45 us.
+     - The encoder co-simulated from its RTL at those corners removes the
+       flip-flops' internal nodes from the analog matrix (design notes,
+       Encoder co-simulation).
+     - The tone at all four corners runs through.
+     - CI run of commit 638c0ce (extracted DAC core): -0.1445 dB at
+       tt_1v20_25c (gate netlist), -0.0603 dB at ss_1v08_125c, +0.0579 dB at
+       ss_1v08_m40c and -0.2422 dB at ff_1v32_m40c (RTL); every run ran
+       through. Met; the gain row has left the pending list.
+   * - R4-3
+     - high
+     - In the co-simulation the encoder's timing becomes an ideal delay, and
+       the bridges' 1 ns defaults would move the controls about 2 ns after the
+       falling edge against about 0.5 ns through the gate netlist.
+     - Bridges at 10 and 50 ps with one threshold at vddd/2; d_cosim's delay
+       from a transistor run of the synthesized netlist at the corner, inside
+       the tone bench; the gate netlist kept at tt_1v20_25c; ``make
+       review-encoder_gates`` and ``make review-encoder_rtl`` run the other
+       view.
+     - The delay run at four corners; gain within 0.05 dB and power within
+       20 uW (the encoder's own switching) between the two views at every
+       corner.
+     - Delay run: 313.8, 512.1, 540.7 and 187.7 ps at tt_1v20_25c,
+       ss_1v08_125c, ss_1v08_m40c and ff_1v32_m40c, with a spread of 47 to
+       115 ps between up, dn and park (``signoff sim ... encoder_delay``, and
+       the same figures inside the CI run's tones). At tt_1v20_25c with the
+       6 us window (2026-12-21) the RTL gave -0.1446 dB and 1.3419 mW against
+       -0.1535 dB and 1.3551 mW from the gate netlist, within the tolerance.
+       Gate netlist at the extreme corners and RTL at tt_1v20_25c on the
+       current bench: see the CI budget section below.
+   * - R4-4
+     - medium
+     - A kit buffer at each comparator output is 2.3 fF against the 9.9 to
+       11.5 fF that the synthesized encoder puts on a therm_raw net.
+     - The co-simulated encoder and the flash bench load each raw output with
+       kit cells of the synthesized netlist's input capacitance
+       (spice/encoder_load.spice).
+     - The comparator bench's output time at ss_1v08_m40c with that load.
+     - A pytest test holds each input load of the view within 3 % of the
+       synthesized netlist's (clk 2.87, rst_n 77.2 and therm_raw 2.87 to
+       11.4 fF). ``signoff sim signoff/cacfilteradc.toml comparator --corner
+       ss_1v08_m40c`` (schematic, split-tail comparator, 2026-12-21), whose
+       output carries the synthesized netlist's own first gates of
+       therm_raw_3 (nand2_1, xnor2_1 and a flip-flop's D pin): 3.57 ns from
+       the clock edge to a full-swing output at a 100 uV step and 2.11 ns at
+       30 mV, met (under 5 ns).
+   * - R4-5
+     - medium
+     - Icarus gives no edge on a rst_n that is low from the start, so the
+       registers stay unknown and every DAC switch opens through the operating
+       point and the first period.
+     - rst_n starts high and is low from 2.1 to 20 ns in the RTL view; park
+       leaves the RTL inverted and a kit inverter restores it; an unknown
+       leaves the RTL as 0.
+     - The tone counts samples before the first falling edge with a cell not
+       parked (unparked_samples) and fails on any.
+     - CI run of commit 638c0ce: unparked_samples 0 at all four corners.
+   * - R4-6
+     - medium
+     - The tone started from a start-up snapshot with both OTA outputs at a
+       rail, and its window opened 3 us after that start.
+     - Operating point by a 10 us pseudo-transient of 5 ns steps, which leaves
+       the bias, vcm and DAC gate lines settled; the tone prints the drift of
+       the v1, v2 and x common modes and of both gate lines over one tone
+       period and fails above 1 mV.
+     - The settling figure of the tone at four corners.
+     - With the 1 us pseudo-transient and the window at 2 us every corner
+       failed the limit (x's common mode moved 66.4 mV at ss_1v08_125c); with
+       the window at 6 us it passed (0.072 to 0.320 mV). CI run of commit
+       638c0ce, 10 us pseudo-transient and window at 1 us: 0.129, 0.299, 0.118
+       and 0.112 mV at tt_1v20_25c, ss_1v08_125c, ss_1v08_m40c and
+       ff_1v32_m40c, met, with the gain of the 6 us window within 0.009 dB
+       (design notes, Encoder co-simulation).
+   * - R4-7
+     - medium
+     - The planted OTA fault (Miller capacitors at a tenth) made the OTA
+       unstable, its operating point oscillated, and ota1_pm had no figure.
+     - The fault is now the zero resistors of the Miller compensation entered
+       10 um wide instead of 1 um (0.16 for 1.6 kOhm), which moves the zero
+       into the right half plane and leaves the OTA stable (design notes, OTA).
+     - The fault caught in CI, at most 5 min.
+     - CI run of commit 638c0ce: caught by ota1_pm at every corner (23.94 to
+       39.31 deg against 55 deg), 243 s of CI's wall time, four runs of 156 to
+       238 s side by side. Met.
+   * - R4-8
+     - low
+     - d_cosim maps port lists MSB first, and an input between the bridge's
+       levels makes every control unknown; the tone would show neither.
+     - One bridge threshold; at each falling edge the tone checks therm
+       against the previous therm_raw bit by bit and each cell's control
+       against its rule.
+     - The bit check in every tone run; pytest tests with a planted bit swap
+       and a reversed cell vector.
+     - CI run of commit 638c0ce: 351 edges checked at each of the four
+       corners, no mismatch; the tests pass. The step and f0 decks, which run
+       the gate netlist outside CI, have no bit check.
+
+CI budget
+---------
+
+CI runs ``make all``, pytest and ``signoff run`` on signoff/cacfilteradc.toml
+and signoff/dac.toml side by side, on 8 cores. Each phase has a budget, so that
+the whole run stays within 75 min and the real-number model's benches fit
+under the 120 min past which a run does not land. The measured column is the CI
+run of commit 638c0ce on a clean clone (2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - budget
+     - measured
+   * - installs and build (``make all``)
+     - 2 min
+     - 29 s
+   * - pytest
+     - 1 min
+     - 4 s
+   * - signoff/dac.toml (DRC, LVS, extraction, dac_match, layout fault), beside the next
+     - 5 min
+     - 40 s
+   * - benches of signoff/cacfilteradc.toml
+     - 55 min
+     - 51.0 min, set by the tone at tt_1v20_25c
+   * - planted circuit fault of signoff/cacfilteradc.toml
+     - 5 min
+     - 4.1 min
+   * - whole ``.ci/run``
+     - 75 min
+     - 55.7 min
+
+Every bench run is one ngspice thread. The tone prints its own CPU time; the
+other figures are the wall time of each run in the same CI run, with never more
+runs than cores, so they stand close to CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - time of one run (s)
+     - budget (s)
+   * - tone, gate netlist
+     - tt_1v20_25c
+     - 3031
+     - 1800 (missed)
+   * - tone, RTL, with its delay run
+     - ss_1v08_125c, ss_1v08_m40c, ff_1v32_m40c
+     - 1672, 1777, 2041
+     - 1800 (missed at ff_1v32_m40c)
+   * - ota_loop
+     - four corners
+     - 184 to 268
+     - 60 (missed)
+   * - startup
+     - four corners
+     - 165 to 196
+     - 120 (missed)
+   * - flash
+     - ten samples
+     - 159 to 197
+     - 240
+   * - dac_match
+     - ten samples
+     - 4 to 7
+     - 60
+   * - noise
+     - four corners
+     - 34 to 44
+     - 120
+   * - ota_loop with the planted fault
+     - four corners
+     - 156 to 238
+     - 300 in all (met as wall time)
+
+The ota_loop deck repeats its 10 us pseudo-transient for each of its ten small-
+signal analyses, which is most of its time. The budgets of the plan's Benches
+and CPU table that are missed stay on the pending list (tone_cpu) or, for the
+static benches, in this table; none of them sets CI's length, which the tone at
+tt_1v20_25c sets alone. About 30 min of seven idle cores remain beside that
+tone, where the model's twelve points fit.
 
 Crossed corners
 ---------------

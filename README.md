@@ -23,16 +23,21 @@ resistance. It runs from 1.08 to 1.32 V and -40 to 125 C at a 32 MHz clock.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-d0af4d6 on 2026-12-21 (`make test`, which runs `signoff run` on
-signoff/cacfilteradc.toml and signoff/dac.toml). The tone and dac_match benches, which hold the main DAC, simulate the drawn
-core's extraction, with its fingers merged back into schematic devices; every
-other figure is from the schematic. Rows not met and parts
-not built stand in signoff/pending, with their reasons.
+638c0ce on 2026-12-21 (`make test`, which runs `signoff run` on
+signoff/cacfilteradc.toml and signoff/dac.toml). The tone and dac_match benches,
+which hold the main DAC, simulate the drawn core's extraction, with its fingers
+merged back into schematic devices; every other figure is from the schematic.
+At tt_1v20_25c the tone carries the encoder's gate netlist, so that gain and
+power count every transistor. At the other three corners it carries the
+encoder's RTL, co-simulated in Icarus between kit cells of the synthesized
+netlist's load, with a clock-to-output delay from a transistor run of that
+netlist at the same corner (design notes, Encoder co-simulation). Rows not met
+and parts not built stand in signoff/pending, with their reasons.
 
 | row | limit | tt_1v20_25c | ss_1v08_125c | ss_1v08_m40c | ff_1v32_m40c |
 |---|---|---|---|---|---|
-| gain error, 60 uA peak at 100 kHz (tone, extracted) | within +-1 dB | -0.145 dB | -0.109 dB | no figure (1) | no figure (1) |
-| power, both supplies (tone, extracted) | at most 2.2 mW | 1.355 mW | | | |
+| gain error, 60 uA peak at 100 kHz (tone, extracted) | within +-1 dB | -0.145 dB | -0.060 dB | +0.058 dB | -0.242 dB |
+| power, both supplies (tone, extracted) | at most 2.2 mW | 1.354 mW | | | |
 | OTA1 UGF / PM in its loop (ota_loop) | 60 MHz / 55 deg | 129.0 / 68.8 | 75.8 / 71.2 | 176.1 / 73.4 | 200.0 / 60.5 |
 | OTA1 DC gain | 55 dB | 70.1 | 66.4 | 71.1 | 73.0 |
 | OTA2 UGF / PM in its loop | 60 MHz / 55 deg | 109.4 / 72.0 | 66.4 / 72.0 | 143.6 / 78.9 | 165.0 / 67.1 |
@@ -40,23 +45,24 @@ not built stand in signoff/pending, with their reasons.
 | OTA1 / OTA2 common-mode PM | 45 deg | 71.6 / 60.7 | 77.4 / 65.2 | 73.2 / 63.3 | 61.8 / 52.5 |
 | start-up, settled within 2 % (startup) | at most 5 us | 2.72 us | 3.52 us | 3.45 us | 2.27 us |
 | input noise 1 to 100 kHz at zero code, estimate (noise) | at most 15 nA | 3.73 nA | 4.79 nA | 3.28 nA | 3.02 nA |
-| worst flash threshold error, 10 seeds (flash) | at most 20 mV | 16.64 mV (2) | | | |
+| worst flash threshold error, 10 seeds (flash) | at most 20 mV | 16.64 mV (1) | | | |
 | worst DAC cell against the mean, 10 seeds (dac_match, extracted) | at most 0.15 % | 0.0729 % | | | |
 | SNDR, model agreement, encoder rows | | not built yet | | | |
 
-(1) The tone run stops with "timestep too small", at 11.43 us at ss_1v08_m40c
-and at 9.45 us at ff_1v32_m40c (design notes, Benches).
-(2) Seed 7; the ten seeds give 6.39 to 16.64 mV.
+(1) Seed 7; the ten seeds give 6.39 to 16.64 mV.
 
 The drawn DAC core (signoff/dac.toml, same run) passes DRC and LVS, its
 extraction simulates in dac_match within the locked limits, and the planted
 layout fault is caught; it measures 41,814 um2. doc/dac_core_layout.png, written
-by layout/plot_layout.py, shows it.
+by layout/plot_layout.py, shows it. The planted circuit fault, the OTA's Miller
+zero resistors drawn ten times too wide, is caught by OTA1's phase margin at
+every corner (23.94 to 39.31 deg, same run).
 
 The noise bench also prints the input noise with all three cells steered, for the
 review case R2-2: 12.22 nA at code 3 at tt_1v20_25c and 13.48 nA at ss_1v08_125c
-(estimate, same run). The tone runs took about an hour of one core each, over
-the 30 min budget (design review, R3-6). doc/tone_tt.png, written by
+(estimate, same run). The tone took 51 min of one core at tt_1v20_25c and 28 to
+34 min at the other corners, against a 30 min budget (design review, CI
+budget). doc/tone_tt.png, written by
 python/plot_tone.py, comes from a tone run at tt_1v20_25c of 2026-12-20 on an
 earlier netlist (schematic DAC, earlier comparator); it shows the code stream,
 its fitted fundamental and the nominal tone.
@@ -76,8 +82,10 @@ its fitted fundamental and the nominal tone.
 | bias | mirrors the 10 uA at ibias to every block through a self-cascoded input mirror | xschem/bias.sch |
 | vcm | rppd divider at 0.55 VDD, buffered by an NMOS-pair error amplifier with a push-pull output and 10 pF | xschem/vcm.sch |
 | Rauch integrator, inner integrator, flash | R1, C1, C2, Rcm; Rin2, C3; ladder and six comparators | spice/rauch.spice, spice/inner.spice, spice/flash.spice |
-| top level | blocks, clock buffers of kit cells, the encoder's gate netlist | spice/cacfilteradc.spice |
+| top level | blocks and clock buffers of kit cells; the deck includes one view of the encoder | spice/cacfilteradc.spice |
 | encoder | thermometer to three-way controls, registered on the falling edge | rtl/encoder.sv |
+| encoder, gate view | Yosys netlist of kit cells, written by `make` | build/encoder/encoder.spice |
+| encoder, co-simulation view | the RTL in Icarus through d_cosim, between one-threshold bridges, the synthesized netlist's input load and kit output cells | spice/encoder_cosim.spice, rtl/encoder_cosim.sv, spice/encoder_bridges.spice, spice/encoder_load.spice |
 
 ## Ports
 
@@ -100,10 +108,10 @@ Two commands set up and run it on a fresh machine:
     make test    # what CI runs: pytest, then signoff run on each configuration in signoff/
 
 `.ci/run` installs what the project uses and calls `make test`; on 8 cores it
-took 96 min on 2026-12-21, most of it the tone runs and the planted OTA fault. `make review`
+took 55.7 min on 2026-12-21, most of it the tone at tt_1v20_25c. `make review`
 repeats the recorded design-review runs (Design review).
 
-The project needs these tools on the path: ngspice, xschem, Yosys with read_slang,
+The project needs these tools on the path: ngspice, Icarus Verilog, xschem, Yosys with read_slang,
 KLayout, which runs the layout script, Magic and netgen for the
 DAC core's extraction and LVS, Python 3 with NumPy, Matplotlib and pytest, the
 IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the project's sign-off command.
