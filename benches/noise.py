@@ -7,9 +7,6 @@ the closed loop divides both by. The flash and the DAC switching are not in it.
 """
 
 import os
-import re
-import shutil
-import subprocess
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
@@ -18,6 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "python"))
 import numpy as np  # noqa: E402
 
 from noise import input_referred, integrate_band, with_code  # noqa: E402
+from spicedeck import header, inline, prepare, run  # noqa: E402
 from tone import read_table  # noqa: E402
 
 BAND = (1e3, 100e3)
@@ -25,23 +23,9 @@ SWEEP = "dec 50 1k 100k"
 CODES = {0: "park", 1: "up", 3: "up"}
 
 
-def inline(path):
-    """The text of a project SPICE file with its $ROOT includes written in."""
-    lines = []
-    with open(path) as handle:
-        for line in handle:
-            match = re.match(r"\s*\.include\s+\$ROOT/(\S+)", line, re.IGNORECASE)
-            lines.append(inline(os.path.join(ROOT, match.group(1))) if match else line)
-    return "".join(lines)
-
-
-def header():
-    return (f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n")
-
-
 def core_deck():
     return f"""noise of the analog core at zero code
-{header()}{inline(os.path.join(ROOT, 'benches', 'static_core.spice'))}
+{header()}{inline('benches/static_core.spice')}
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vddd}}
 vssa vssa 0 0
@@ -58,7 +42,7 @@ rdc1p v1p s1p 1g noisy=0
 rdc1n v1n s1n 1g noisy=0
 rdc2p v2p s2p 1g noisy=0
 rdc2n v2n s2n 1g noisy=0
-{inline(os.path.join(ROOT, 'benches', 'static_guess.spice'))}.control
+{inline('benches/static_guess.spice')}.control
 set num_threads=1
 * operating point by pseudo-transient, as Newton fails at ss_1v08_m40c (Design notes, OTA)
 optran 0 0 0 10n 10u 0
@@ -93,7 +77,7 @@ def dac_deck(code):
     sources = "\n".join(f"v{name} {name} 0 {value}" for name, value in gates.items())
     order = [f"{switch}{side}{cell}" for side in ("n", "p") for switch in ("up", "dn", "pk") for cell in range(3)]
     return f"""noise of the main DAC and its bias at code {code}
-{header()}{inline(os.path.join(ROOT, 'spice', 'dac.spice'))}
+{header()}{inline('spice/dac.spice')}
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vddd}}
 vssa vssa 0 0
@@ -122,22 +106,9 @@ wrdata dac_noise_{code}.txt output
 """
 
 
-def run(folder, name, text):
-    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
-        handle.write(text)
-    log = os.path.join(folder, f"{name}.log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        text = handle.read()
-    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Simulation interrupted", text, re.MULTILINE):
-        raise RuntimeError(f"ngspice failed on {name}, see {log}")
-
-
 def main():
     folder = os.environ["SIGNOFF_DIR"]
-    shutil.copy(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder)
-    os.environ["PDK"] = "ihp-sg13g2"
+    prepare(folder)
 
     run(folder, "core", core_deck())
     transfer = read_table(os.path.join(folder, "core_transfer.txt"), ["frequency", "transfer"])

@@ -6,9 +6,6 @@ netlist or as its RTL co-simulated between kit cells (Design notes, Encoder co-s
 
 import os
 import re
-import resource
-import shutil
-import subprocess
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
@@ -18,6 +15,7 @@ import numpy as np  # noqa: E402
 
 from encoder_check import BITS, CELLS, CONTROLS, check_edges, switch_delays, unparked_samples  # noqa: E402
 from flash import ideal_thresholds, least_overdrive  # noqa: E402
+from spicedeck import header, inline, prepare, run  # noqa: E402
 from tone import codes_from_levels, gain_error_db, periodic_drift, read_table, sample_times, window_mean  # noqa: E402
 
 PERIOD = 31.25e-9
@@ -65,16 +63,6 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def inline(relative):
-    """A project SPICE file with its $ROOT includes written in and $ROOT made absolute."""
-    lines = []
-    with open(os.path.join(ROOT, relative)) as handle:
-        for line in handle:
-            include = re.match(r"\s*\.include\s+\$ROOT/(\S+)", line, re.IGNORECASE)
-            lines.append(inline(include.group(1)) if include else line.replace("$ROOT", ROOT))
-    return "".join(lines)
-
-
 def choose_view(corner, forced):
     """The RTL at the extreme corners, the gate netlist at typical; encoder_gates=1 or 0 forces one."""
     if forced is None:
@@ -83,10 +71,6 @@ def choose_view(corner, forced):
     if value not in (0.0, 1.0):
         raise ValueError(f"encoder_gates must be 0 or 1, not {forced}")
     return "gates" if value == 1.0 else "rtl"
-
-
-def header():
-    return f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
 
 
 def pwl(levels, change_times, edge=100e-12):
@@ -179,22 +163,6 @@ wrdata tone_wave.txt {' '.join(vectors)}
 .endc
 .end
 """
-
-
-def run(folder, name, text):
-    """Run one deck; returns its CPU seconds. A deck that stops or errs raises."""
-    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
-        handle.write(text)
-    log = os.path.join(folder, f"{name}.log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    with open(log) as handle:
-        text = handle.read()
-    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Simulation interrupted|timestep too small", text, re.MULTILINE | re.IGNORECASE):
-        raise RuntimeError(f"ngspice failed on {name}, see {log}")
-    return cpu
 
 
 def encoder_delay(folder, supply):
@@ -326,8 +294,7 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     supply_a = float(os.environ["SIGNOFF_VDD"])
     supply_d = float(os.environ.get("SIGNOFF_VDDD", supply_a))
-    shutil.copy(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder)
-    os.environ["PDK"] = "ihp-sg13g2"
+    prepare(folder)
 
     if sys.argv[1:] == ["delay"]:
         encoder_delay(folder, supply_d)
