@@ -51,9 +51,9 @@ xclock5 nclock5 clk_b vddd vssd sg13g2_inv_1
 * two runs from the operating point. The first steps through six levels 10 mV
 * apart across +-25 mV of each comparator's own tap difference, a level a clock,
 * and brackets each threshold. The second ramps at 2 mV a clock through each
-* bracket, widened by 4 mV below and 2 mV above, and the post script reads only
+* bracket, widened by 4 mV below and 6 mV above, and the post script reads only
 * the second. A threshold beyond the outer levels gets a 10 mV bracket past
-* them, so the ramps reach at least 37 mV either side of the tap, and a
+* them, so the ramps reach at least 39 mV either side of the tap, and a
 * threshold outside its ramp fails the post script.
 .control
 set num_threads=1
@@ -140,10 +140,12 @@ foreach k 0 1 2 3 4 5
   echo "coarse bracket of comparator $k: $&lower to $&upper V"
 end
 
-* fine ramps of ten clocks at 2 mV a clock, each from the odd millivolt at or
+* fine ramps of twelve clocks at 2 mV a clock, each from the odd millivolt at or
 * below its bracket less 4 mV, so that every decision falls on an odd millivolt
 * and every threshold on an even one. One clock holds the start after each jump.
-let ramp = 10
+* Near its threshold a comparator can decide high, low and high again over
+* 4 mV, so each ramp ends at least 6 mV above its bracket (Design notes, Flash).
+let ramp = 12
 let settle = 1
 let start = 2
 let fine = start + 6 * ramp + 5 * settle

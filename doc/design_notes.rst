@@ -1217,7 +1217,7 @@ edges. Without the six flip-flops on the comparator outputs, 192 of the deck's
 The bench now makes two runs from the operating point, both centred on each
 comparator's own tap difference. The first holds six levels 10 mV apart
 across +-25 mV, a level a clock, and brackets each threshold. The second ramps
-at 2 mV a clock as before, ten clocks through each bracket widened by 4 mV
+at 2 mV a clock as before, ten clocks (now twelve, see below) through each bracket widened by 4 mV
 below and 2 mV above, with every decision on an odd millivolt and one clock of
 settling after each jump. A threshold beyond the outer levels gets a 10 mV bracket past
 them, so the ramps reach at least 37 mV from the tap. The post script reads
@@ -1362,6 +1362,18 @@ seeds 1 and 2 (``signoff sim signoff/cacfilteradc.toml flash --corner
 tt_1v20_25c --samples 0`` and ``--samples 2``, 2026-12-21) the thresholds are
 those of the table to the 2 mV step, and the nominal run took about 2.5 min of
 wall time beside six other runs.
+
+Ten seeds at each of ss_1v08_125c, ss_1v08_m40c and ff_1v32_m40c with ten-clock
+fine ramps (``signoff sim signoff/cacfilteradc.toml flash --corner
+tt_1v20_25c,ss_1v08_125c,ss_1v08_m40c,ff_1v32_m40c -j 3``, schematic,
+2026-12-22) failed the post script at ss_1v08_125c seed 7: the +60 mV
+comparator decided low up to 49 mV, high at 51 mV and low again at 53 mV, the
+last clock of its ramp, 3 mV above the coarse level that had read high. Near
+its threshold a comparator can thus decide high, low and high again over a few
+millivolts, and a ramp that ends 2 to 4 mV above the bracket can end on a low
+decision. The fine ramps now run twelve clocks and end at least 6 mV above the
+bracket. On a copy of that run's deck with twelve-clock ramps the seed gives
+16.14 mV (comparator 0) in 198 s of CPU, the +60 mV comparator at 50 mV.
 
 Bias
 ----
